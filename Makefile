@@ -1,0 +1,76 @@
+# ------------------------------------------------------------------------------
+# Makefile    Sizing, netlists, layouts and sign-off for each plan
+# ------------------------------------------------------------------------------
+PLAN      ?= a
+PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+PDK       := ihp-sg13g2
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+export PDK_ROOT PDK
+
+BUILD     := build/$(PLAN)
+SIZES     := $(BUILD)/sizes.tcl
+CELLS     := ring_mixer
+NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
+LAYOUTS   := $(CELLS:%=$(BUILD)/gds/%.gds)
+CONFIGS   := downconverter pll
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all install size netlist layout signoff test clean
+
+# ==============================================================================
+# Default: install, build plan a, sign off
+# ==============================================================================
+all: install signoff
+
+install:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+# ==============================================================================
+# Sizing
+# ==============================================================================
+size: $(SIZES)
+
+$(SIZES): plans/$(PLAN).toml $(wildcard lagoon/*.py) lagoon/data/sg13g2.json
+	$(PYTHON) -m lagoon size $< --out $(BUILD)
+
+# ==============================================================================
+# Schematic netlists
+# ==============================================================================
+netlist: $(NETLISTS)
+
+$(BUILD)/netlist/%.spice: xschem/%.sch $(SIZES) xschem/xschemrc
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	    --tcl 'set undo_type memory; source $(SIZES)' \
+	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ==============================================================================
+# Layouts
+# ==============================================================================
+layout: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl layout/fix_gds.py $(SIZES)
+	@mkdir -p $(BUILD)/magic $(dir $@)
+	cd $(BUILD)/magic && SIZES=$(abspath $(SIZES)) GDS_OUT=$(abspath $(BUILD)/magic/$*.gds) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null
+	$(KLAYOUT_PYTHON) layout/fix_gds.py $(BUILD)/magic/$*.gds $@
+
+# ==============================================================================
+# Sign-off
+# ==============================================================================
+signoff: netlist layout
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml -D plan=$(PLAN) || status=1; \
+	done; exit $$status
+
+# ==============================================================================
+# Tests
+# ==============================================================================
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

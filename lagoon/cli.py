@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------
+# cli.py    Command line of the sizing tool
+# ------------------------------------------------------------------------------
+import argparse
+import sys
+
+from . import devices, ngspice, output, plan, switch
+from .devices import DATA
+
+
+def command_size(arguments):
+    frequency_plan = plan.load(arguments.plan)
+    data = devices.load_switch_data(arguments.data)
+    sizes = switch.size(data, frequency_plan)
+    description = output.describe(frequency_plan, sizes)
+    output.write(arguments.out, description)
+    mixer = description["ring_mixer"]
+    print(f"{frequency_plan.path}: IF {float(frequency_plan.if_hz) / 1e6:g} MHz, LO {frequency_plan.lo_side} side, "
+          f"N = {int(frequency_plan.division)}, switch {mixer['switch_width_um']} um, "
+          f"R_eff {mixer['r_eff_worst_ohm']:.1f} ohm at {mixer['r_eff_worst_corner']}")
+
+
+def command_characterise(arguments):
+    from . import characterise
+    characterise.characterise(arguments.out, arguments.work)
+    print(f"wrote {arguments.out}")
+
+
+def command_check(arguments):
+    frequency_plan = plan.load(arguments.plan)
+    for key, value in frequency_plan.summary().items():
+        print(f"{key:<14} {value}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="lagoon", description="Sizing tool for the SG13G2 receiver front end")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    size = commands.add_parser("size", help="size every cell for a frequency plan")
+    size.add_argument("plan")
+    size.add_argument("--out", required=True)
+    size.add_argument("--data", default=str(DATA))
+    size.set_defaults(run=command_size)
+
+    characterise = commands.add_parser("characterise", help="write device data from ngspice")
+    characterise.add_argument("--out", default=str(DATA))
+    characterise.add_argument("--work", default=None, help="run folder (default: a new temporary one)")
+    characterise.set_defaults(run=command_characterise)
+
+    check = commands.add_parser("plan", help="check a frequency plan and print what is derived")
+    check.add_argument("plan")
+    check.set_defaults(run=command_check)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except plan.PlanError as error:
+        print(f"lagoon: {error}", file=sys.stderr)
+        return 2
+    except (devices.DeviceDataError, switch.SizingError, ngspice.SimulationError) as error:
+        print(f"lagoon: {error}", file=sys.stderr)
+        return 1
+    return 0

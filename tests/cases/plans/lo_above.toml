@@ -1,0 +1,3 @@
+rf_ghz        = 5.5
+lo_ghz        = 6.0001
+reference_mhz = 50

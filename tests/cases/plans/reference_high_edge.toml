@@ -1,0 +1,3 @@
+rf_ghz        = 2.7
+lo_ghz        = 2.4
+reference_mhz = 200

@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# test_switch.py    Switch sizing equations and rules
+# ------------------------------------------------------------------------------
+import math
+
+import numpy
+import pytest
+
+from lagoon import devices, plan, switch
+from conftest import ROOT
+
+
+@pytest.fixture(scope="module")
+def data():
+    return devices.load_switch_data()
+
+
+@pytest.fixture(scope="module", params=["a", "b"])
+def sized(request, data):
+    frequency_plan = plan.load(ROOT / "plans" / f"{request.param}.toml")
+    return frequency_plan, switch.size(data, frequency_plan)
+
+
+# ==============================================================================
+# Equations against hand calculations
+# ==============================================================================
+def test_first_resistor():
+    resistance, capacitance = switch.first_resistor(300e6)
+    assert capacitance == pytest.approx(500e-15)
+    assert resistance == pytest.approx(1061.033, rel=1e-5)
+
+
+def test_divider_ratio_without_bias_resistor():
+    assert switch.divider_ratio(1e-12, 100e-15, 5e-15, 1e30, 2.5e9) == pytest.approx(1 / 1.105, rel=1e-9)
+
+
+def test_divider_ratio_with_bias_resistor():
+    # |j 0.0157080| / |0.001 + j 0.0173573| = 0.0157080 / 0.0173861 at 2.5 GHz
+    assert switch.divider_ratio(1e-12, 100e-15, 5e-15, 1000.0, 2.5e9) == pytest.approx(0.903479, rel=1e-5)
+
+
+def test_effective_resistance_of_constant_conductance():
+    assert switch.effective_resistance(numpy.full(8, 1e-3), 10.0) == pytest.approx(100.0)
+
+
+def test_effective_resistance_half_period_on_is_twice_on_resistance():
+    conductance = numpy.array([2e-3] * 4 + [0.0] * 4)
+    assert switch.effective_resistance(conductance, 10.0) == pytest.approx(2 * 50.0)
+
+
+def test_effective_resistance_never_on():
+    with pytest.raises(switch.SizingError):
+        switch.effective_resistance(numpy.zeros(8), 10.0)
+
+
+def test_gate_waveform():
+    wave = switch.gate_waveform(0.6, 0.5, 360)
+    assert wave.mean() == pytest.approx(0.6)
+    assert wave.max() == pytest.approx(1.1)
+    assert wave.min() == pytest.approx(0.1)
+    assert wave[0] == pytest.approx(1.1)
+
+
+def test_bias_corner():
+    assert switch.bias_corner_hz(1000.0, 1e-12) == pytest.approx(159.155e6, rel=1e-5)
+
+
+def test_cmim_capacitance():
+    assert devices.cmim_capacitance(20.0, 20.0) == pytest.approx(603.2e-15)
+
+
+def test_cmim_side_is_smallest_that_holds():
+    side = devices.cmim_square_side(603.2e-15)
+    assert side == pytest.approx(20.0)
+    assert devices.cmim_capacitance(side - 0.1, side - 0.1) < 603.2e-15
+    assert devices.cmim_square_side(603.3e-15) == pytest.approx(20.1)
+
+
+def test_cmim_side_over_limit():
+    with pytest.raises(devices.DeviceDataError, match="over the 30 um limit"):
+        devices.cmim_square_side(devices.cmim_capacitance(30.05, 30.05))
+
+
+def test_rppd_resistance():
+    assert devices.rppd_resistance(0.5, 2.0) == pytest.approx(140.0 + 260.0 * 2.0 / 0.506)
+
+
+def test_rppd_length_round_trip():
+    assert devices.rppd_length(1167.66, 0.5) == pytest.approx(2.0)
+    assert devices.rppd_length(1167.68, 0.5) == pytest.approx(2.1)
+
+
+# ==============================================================================
+# Worst-case picks, in both orders
+# ==============================================================================
+@pytest.mark.parametrize("values, name", [({"tt": 1.0, "ss": 2.0}, "ss"), ({"tt": 2.0, "ss": 1.0}, "tt")])
+def test_worst_largest(values, name):
+    assert switch.worst(values)[0] == name
+
+
+@pytest.mark.parametrize("values, name", [({"tt": 1.0, "ff": 2.0}, "tt"), ({"tt": 2.0, "ff": 1.0}, "ff")])
+def test_worst_least(values, name):
+    assert switch.worst(values, largest=False)[0] == name
+
+
+def test_worst_of_nothing():
+    with pytest.raises(switch.SizingError):
+        switch.worst({})
+
+
+def test_worst_corner_of_sizes():
+    sizes = switch.SwitchSizes(1, 4.0, 0.13, 10.0, 1e-13, 1.0, 1e3, 1e3, 5e-13)
+    sizes.r_eff_ohm = {"tt": 30.0, "ss": 45.0, "ff": 20.0}
+    assert sizes.worst_corner == ("ss", 45.0)
+    sizes.r_eff_ohm = {"tt": 30.0, "ss": 15.0, "ff": 50.0}
+    assert sizes.worst_corner == ("ff", 50.0)
+
+
+# ==============================================================================
+# Rules held by the sized switches of both plans
+# ==============================================================================
+def test_source_rule_holds_with_fewest_fingers(sized, data):
+    frequency_plan, sizes = sized
+    limit = switch.SOURCE_OVER_R1 * sizes.r1_ohm
+    assert sizes.source_ohm <= limit
+    smaller = switch.evaluate(data, frequency_plan, sizes.fingers - 1)
+    assert smaller.source_ohm > limit
+
+
+def test_coupling_is_ten_gates(sized):
+    _, sizes = sized
+    assert sizes.coupling_f >= 10 * max(sizes.gate_max_f.values())
+
+
+def test_bias_corner_ten_below_lo(sized):
+    frequency_plan, sizes = sized
+    assert max(sizes.bias_corner.values()) <= float(frequency_plan.lo_hz) / 10
+
+
+def test_divider_ratio_below_one(sized):
+    _, sizes = sized
+    assert all(0.85 < ratio < 0.95 for ratio in sizes.ratio.values())
+
+
+def test_gate_swing_inside_characterised_range(sized, data):
+    _, sizes = sized
+    for name, vdd in data.vdd.items():
+        assert switch.VG_FRACTION * vdd + switch.LO_PEAK_OF_VDD * vdd <= data.vgs[-1]
+        assert switch.VG_FRACTION * vdd - switch.LO_PEAK_OF_VDD * vdd >= data.vgs[0]

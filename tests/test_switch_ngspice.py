@@ -1,0 +1,107 @@
+# ------------------------------------------------------------------------------
+# test_switch_ngspice.py    Sized switch predictions against ngspice
+# ------------------------------------------------------------------------------
+import math
+
+import numpy
+import pytest
+
+from lagoon import devices, ngspice, plan, switch
+from lagoon.corners import BY_NAME
+from conftest import ROOT
+
+pytestmark = pytest.mark.ngspice
+
+VDS = 0.01
+
+
+@pytest.fixture(scope="module")
+def data():
+    return devices.load_switch_data()
+
+
+def sized(data, name):
+    frequency_plan = plan.load(ROOT / "plans" / f"{name}.toml")
+    return switch.size(data, frequency_plan)
+
+
+def device_line(sizes, drain, gate):
+    return (f"xsw {drain} {gate} 0 0 sg13_lv_nmos w={sizes.width_um}u l={sizes.length_um}u "
+            f"ng={sizes.fingers} m=1")
+
+
+# ==============================================================================
+# R_eff: DC sweep of the whole switch, averaged over the same gate waveform
+# ==============================================================================
+@pytest.mark.parametrize("name", ["a", "b"])
+def test_effective_resistance_against_dc_sweep(data, name, tmp_path):
+    sizes = sized(data, name)
+    corner = BY_NAME["tt"]
+    deck = f"""* R_eff of the plan {name} switch
+.lib cornerMOSlv.lib {corner.mos}
+.temp {corner.temp}
+.option reltol=1e-5
+vds drain 0 dc {VDS}
+vgs gate 0 dc 0
+{device_line(sizes, "drain", "gate")}
+.control
+dc vgs -0.2 1.4 0.002
+wrdata sweep.txt -i(vds)
+.endc
+.end
+"""
+    sweep = ngspice.run(deck, ["sweep.txt"], tmp_path)["sweep.txt"]
+    wave = switch.swing(data, corner, sizes.ratio["tt"])
+    conductance = numpy.interp(wave, sweep[:, 0], sweep[:, 1] / VDS)
+    simulated = 1.0 / conductance.mean()
+    assert simulated == pytest.approx(sizes.r_eff_ohm["tt"], rel=0.05)
+
+
+# ==============================================================================
+# Gate capacitance: small-signal AC at the peak of the swing
+# ==============================================================================
+@pytest.mark.parametrize("name", ["a"])
+def test_gate_capacitance_against_ac(data, name, tmp_path):
+    sizes = sized(data, name)
+    corner = BY_NAME["tt"]
+    peak = float(switch.swing(data, corner, 1.0).max())
+    frequency = 1e6
+    deck = f"""* gate capacitance of the plan {name} switch
+.lib cornerMOSlv.lib {corner.mos}
+.temp {corner.temp}
+vgs gate 0 dc {peak} ac 1
+{device_line(sizes, "0", "gate")}
+.control
+ac lin 1 {frequency} {frequency}
+let capacitance = -imag(i(vgs)) / (2 * pi * {frequency})
+wrdata capacitance.txt capacitance
+.endc
+.end
+"""
+    table = ngspice.run(deck, ["capacitance.txt"], tmp_path)["capacitance.txt"]
+    predicted = float(data.capacitance_per_um("tt", [peak])[0]) * sizes.width_um
+    assert table[0, 1] == pytest.approx(predicted, rel=0.05)
+
+
+# ==============================================================================
+# Device data comes from its generator
+# ==============================================================================
+def test_characterise_reproduces_committed_data(tmp_path):
+    from lagoon import characterise
+    fresh = characterise.characterise(tmp_path / "sg13g2.json", tmp_path / "work")
+    import json
+    committed = json.loads(devices.DATA.read_text())
+    assert fresh["vgs_v"] == committed["vgs_v"]
+    for name, corner in committed["corners"].items():
+        for key in ("conductance_s_per_um", "gate_capacitance_f_per_um"):
+            assert numpy.allclose(fresh["corners"][name][key], corner[key], rtol=1e-3, atol=1e-12)
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(ngspice.SimulationError, match="no nokit ngspice set-up"):
+        ngspice.pdk_root(kit="nokit")
+
+
+def test_failed_deck_is_an_error(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("* broken\nxsw a b c d no_such_model\n.control\nop\n.endc\n.end\n", ["x.txt"], tmp_path)

@@ -1,0 +1,48 @@
+# lagoon-plan
+
+A receiver front end in IHP SG13G2 at 1.2 V, and `lagoon`, the Python tool that sizes it from a frequency plan. The first blocks are an image-reject downconverter (two passive ring mixers of sg13_lv_nmos switches and a two-stage rppd and cap_cmim polyphase filter) and the charge pump and loop filter of the LO's PLL.
+
+## 1. Getting started
+
+On a fresh machine, two commands build and check the design.
+
+```
+make
+make test
+```
+
+`make` installs the Python package, sizes plan a, builds its netlists and layouts and runs sign-off on every configuration. `make test` runs the tool's own tests. `make PLAN=b` does the same for plan b.
+
+## 2. Required tools
+
+The project needs the tools below on PATH, with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+
+| Tool | Use |
+|---|---|
+| signoff | Sign-off: DRC, LVS, extraction, benches over corners and mismatch, planted faults |
+| ngspice | Device characterisation and the tool's comparisons |
+| xschem | Schematic netlists |
+| magic | Layout generators |
+| klayout (Python module) | GDS fixes after Magic |
+| netgen | LVS, called by signoff |
+| python3 with numpy, scipy, sympy | The sizing tool (installed by `make install`) |
+
+A configuration is signed off only where the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means every failure is an open item in `signoff/pending`.
+
+## 3. Flow
+
+Each step reads the plan's sizes from `build/PLAN/sizes.*`, which `lagoon size` writes.
+
+| Target | Step | Output |
+|---|---|---|
+| size | `lagoon size plans/PLAN.toml --out build/PLAN` | build/PLAN/sizes.json, sizes.tcl, sizes.spice |
+| netlist | xschem in batch mode with sizes.tcl sourced | build/PLAN/netlist/CELL.spice |
+| layout | Magic generator with sizes.tcl sourced, then the KLayout fix step | build/PLAN/gds/CELL.gds |
+| signoff | `signoff run` on signoff/downconverter.toml and signoff/pll.toml | build/signoff/NAME/report.json |
+| test | pytest | |
+
+`lagoon characterise` writes the switch device data in `lagoon/data/sg13g2.json` from ngspice. That file is generated and committed, and sizing reads it without running a simulator.
+
+## 4. Open items
+
+Every figure, cell and fault of the specification not yet met or built is a row of `signoff/pending`, which CI prints. No release is cut while it holds a row.
