@@ -105,3 +105,31 @@ def test_unknown_kit_is_refused():
 def test_failed_deck_is_an_error(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("* broken\nxsw a b c d no_such_model\n.control\nop\n.endc\n.end\n", ["x.txt"], tmp_path)
+
+
+# ==============================================================================
+# Coupling capacitor and bias resistor against the kit models
+# ==============================================================================
+def test_coupling_and_bias_against_kit_models(data, tmp_path):
+    sizes = sized(data, "a")
+    side, length = sizes.coupling_side_um, sizes.bias_length_um
+    deck = f"""* coupling capacitor and bias resistor of plan a
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+vcap top 0 dc 0 ac 1
+xcc top 0 cap_cmim w={side}u l={side}u m=1
+vres head 0 dc 0.1
+xrb head 0 0 rppd w=0.5u l={length}u b=0 m=1
+.control
+op
+let resistance = 0.1 / -i(vres)
+wrdata resistance.txt resistance
+ac lin 1 1e6 1e6
+let capacitance = -imag(i(vcap)) / (2 * pi * 1e6)
+wrdata capacitance.txt capacitance
+.endc
+.end
+"""
+    tables = ngspice.run(deck, ["resistance.txt", "capacitance.txt"], tmp_path)
+    assert tables["capacitance.txt"][0, 1] == pytest.approx(sizes.coupling_f, rel=0.01)
+    assert tables["resistance.txt"][0, 1] == pytest.approx(sizes.bias_ohm, rel=0.02)

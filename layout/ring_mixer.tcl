@@ -1,0 +1,400 @@
+# ------------------------------------------------------------------------------
+# ring_mixer.tcl    Magic layout generator for the ring mixer
+# ------------------------------------------------------------------------------
+drc off
+units microns
+
+if {![info exists env(SIZES)] || ![info exists env(GDS_OUT)]} {
+    puts stderr "ring_mixer.tcl: SIZES and GDS_OUT must be set"
+    exit 1
+}
+
+# A failed run must leave no GDS behind for the fix step to pick up.
+file delete -force $env(GDS_OUT)
+
+# ==============================================================================
+# Sizes
+# ==============================================================================
+set size_names {switch_width switch_length switch_fingers
+                coupling_width coupling_length bias_width bias_length}
+foreach name $size_names {
+    namespace eval sizes [list variable $name]
+}
+namespace eval sizes [list source $env(SIZES)]
+foreach name $size_names {
+    if {![info exists sizes::$name]} {
+        puts stderr "ring_mixer.tcl: $env(SIZES) does not set $name"
+        exit 1
+    }
+}
+
+# Finger width is rounded to 10 nm, which stays well inside the 1% LVS tolerance.
+set fingers       $sizes::switch_fingers
+set finger_width  [expr {round(100.0 * $sizes::switch_width / $fingers) / 100.0}]
+set gate_length   $sizes::switch_length
+set cap_width     $sizes::coupling_width
+set cap_length    $sizes::coupling_length
+set bias_width    $sizes::bias_width
+set bias_length   $sizes::bias_length
+
+# Routing widths and gaps
+set ring_width    0.8
+set track_width   2.0
+set track_gap     0.6
+set bus_width     1.0
+set line_width    0.4
+set drop_width    2.0
+set stack_half    0.5
+set row_gap       2.2
+set column_gap    2.0
+set centre_gap    2.0
+set lo_half       1.0
+set pin_length    2.0
+set margin        1.0
+
+# ==============================================================================
+# Drawing helpers
+# ==============================================================================
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc place_box {x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+}
+
+# Via layers are painted as areas, which Magic cuts into arrays on output.
+proc rect {layer x0 y0 x1 y1} {
+    place_box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc pin {name index layer x0 y0 x1 y1} {
+    place_box $x0 $y0 $x1 $y1
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+proc stack {x y} {
+    set h $::stack_half
+    foreach layer {m2 m3 m4 m5} {
+        rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    set h [expr {$h - 0.15}]
+    foreach via {via2 via3 via4} {
+        rect $via [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+# Metal1 straps from the guard ring through a row of local rings
+proc straps {centres half y width} {
+    set edges [list $::inner_x0]
+    foreach centre [lsort -real $centres] {
+        lappend edges [expr {$centre - $half}] [expr {$centre + $half}]
+    }
+    lappend edges $::inner_x1
+    foreach {a b} $edges {
+        rect m1 [expr {$a - 0.1}] [expr {$y - $width / 2.0}] \
+                [expr {$b + 0.1}] [expr {$y + $width / 2.0}]
+    }
+}
+
+# Each device is drawn by the kit generator at the origin of its own cell.
+proc device_cell {cell generator parameters} {
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
+}
+
+proc place {cell x y {orientation 0}} {
+    place_box $x $y $x $y
+    getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
+}
+
+# ==============================================================================
+# Device cells
+# ==============================================================================
+# From 0.42 um of gate length the generator's source and drain vias reach
+# the gate strip (M2.b), so their coverage is cut back to the short-gate span.
+if {$gate_length >= 0.42} {
+    set via_cover [expr {int(100.0 * ($finger_width - 0.36) / ($finger_width - 0.15))}]
+    set via_span  [expr {($finger_width - 0.15) * $via_cover / 100.0}]
+} else {
+    set via_cover 100
+    set via_span  [expr {$finger_width - 0.36}]
+}
+device_cell ring_mixer_switch sg13_lv_nmos [list \
+    w $finger_width l $gate_length nf $fingers \
+    viasrc $via_cover viadrn $via_cover \
+    guard 1 conn_gates 1 doports 0]
+
+# Bias resistors stay straight, with bar 0 for CntB.h1.
+device_cell ring_mixer_bias rppd [list \
+    w $bias_width l $bias_length bar 0 guard 1 doports 0]
+
+# A guard ring would turn the coupling capacitor into a cap_rfcmim.
+device_cell ring_mixer_coupling cap_cmim [list \
+    w $cap_width l $cap_length doports 0]
+
+# ==============================================================================
+# Device geometry
+# ==============================================================================
+# These follow the generators' rules (contact 0.16, diffusion surround 0.07,
+# tap spacing 0.21, resistor end contact 0.28 from the body).  pSD reaches
+# 0.18 past each guard ring's centre line.
+set pitch         [expr {$gate_length + 0.38}]
+set core_width    [expr {($fingers - 1) * $pitch + $gate_length + 0.68}]
+set switch_half_x [expr {$core_width / 2.0 + 0.36 + 0.18}]
+set switch_half_y [expr {$finger_width / 2.0 + 0.37 + 0.14 + 0.08 + 0.18}]
+set gate_strip    [expr {$finger_width / 2.0 + 0.075}]
+set strip_end     [expr {$via_span / 2.0 + 0.045}]
+set strip_half    [expr {$strip_end - 0.055}]
+
+# Drain vias take the upper half of each strip and source vias the lower
+# half, which keeps the Metal3 combs from running side by side.  Fingers
+# too short for that take vias along the whole strip.
+set comb_start    [expr {$strip_half >= 0.35 ? 0.1 : -$strip_half}]
+
+# Short fingers leave the source and drain strips under the Metal2 area
+# rule (M2.d), so they are widened as far as the strip spacing allows.
+set strip_width   [expr {min(max(0.2, 0.16 / (2.0 * $strip_end)), $gate_length + 0.17)}]
+set strip_width   [expr {ceil($strip_width * 100.0) / 100.0}]
+
+set bias_half_x   [expr {$bias_width / 2.0 + 0.56 + 0.18}]
+set bias_half_y   [expr {$bias_length / 2.0 + 0.99 + 0.18}]
+set bias_terminal [expr {$bias_length / 2.0 + 0.28}]
+set bias_pad      [expr {$bias_width / 2.0 - 0.07}]
+
+set plate_x       [expr {$cap_width / 2.0 + 0.6}]
+set plate_y       [expr {$cap_length / 2.0 + 0.6}]
+set top_plate_x   [expr {$cap_width / 2.0 - 0.2}]
+set top_plate_y   [expr {$cap_length / 2.0 - 0.2}]
+
+# ==============================================================================
+# Floorplan
+# ==============================================================================
+# The left half carries LOP (M1 inner, M2 outer) and the right half mirrors
+# it with LON (M3 inner, M4 outer).  Inner switches take the lower
+# capacitors, and the outer gate lines pass under them.
+set switch_pitch  [expr {max(2.0 * $switch_half_x + 1.0, \
+                             2.0 * $bias_half_x + $line_width + 2.0)}]
+set inner_x       [expr {$centre_gap / 2.0 + $switch_half_x}]
+set outer_x       [expr {$inner_x + $switch_pitch}]
+set bias_offset   [expr {$line_width / 2.0 + 0.6 + $bias_half_x}]
+set column_x      [expr {$column_gap / 2.0 + $plate_x}]
+
+# Heights, bottom up
+set if_far        [expr {$ring_width + $margin}]
+set if_near       [expr {$if_far + $track_width + $track_gap}]
+set source_bus    [expr {$if_near + $track_width + $track_gap}]
+set switch_y      [expr {$source_bus + $bus_width + 0.3 + $switch_half_y}]
+set drain_bus     [expr {$switch_y + $switch_half_y + 0.3}]
+set rf_near       [expr {$drain_bus + $bus_width + $track_gap}]
+set rf_far        [expr {$rf_near + $track_width + $track_gap}]
+set bias_rail     [expr {$rf_far + $track_width + $track_gap}]
+set bias_y        [expr {$bias_rail + $bus_width / 2.0 + $bias_terminal}]
+set lower_stack   [expr {$bias_y + $bias_half_y + 2.0 * $stack_half}]
+set lower_cap_y   [expr {$lower_stack + 2.0 * $stack_half + $plate_y}]
+set upper_stack   [expr {$lower_cap_y + $plate_y + $row_gap / 2.0}]
+set upper_cap_y   [expr {$upper_stack + $row_gap / 2.0 + $plate_y}]
+set lo_y          [expr {($lower_cap_y + $upper_cap_y) / 2.0}]
+set height        [expr {$upper_cap_y + $plate_y + $margin + $ring_width}]
+
+set extent        [expr {max($outer_x + $switch_half_x, \
+                             $outer_x + $bias_offset + $bias_half_x, \
+                             $column_x + $plate_x)}]
+set x1            [expr {$extent + $margin + $ring_width}]
+set x0            [expr {-$x1}]
+set inner_x0      [expr {$x0 + $ring_width}]
+set inner_x1      [expr {$x1 - $ring_width}]
+
+# Switches: name, side, centre, drain, source, capacitor row
+set switches [list \
+    M1 -1 $inner_x RFP IFP lower \
+    M2 -1 $outer_x RFN IFN upper \
+    M3  1 $inner_x RFP IFN lower \
+    M4  1 $outer_x RFN IFP upper]
+
+array set track_y [list \
+    RFP $rf_near RFN $rf_far \
+    IFN $if_near IFP $if_far]
+
+# ==============================================================================
+# Top cell
+# ==============================================================================
+cellname create ring_mixer
+load ring_mixer
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+set switch_centres {}
+set bias_centres {}
+foreach {name side offset drain source row} $switches {
+    set x [expr {$side * $offset}]
+    set bias_x [expr {$x + $side * $bias_offset}]
+    place ring_mixer_switch $x $switch_y [expr {$side > 0 ? "h" : "0"}]
+    place ring_mixer_bias $bias_x $bias_y
+    lappend switch_centres $x
+    lappend bias_centres $bias_x
+}
+foreach side {-1 1} {
+    place ring_mixer_coupling [expr {$side * $column_x}] $lower_cap_y
+    place ring_mixer_coupling [expr {$side * $column_x}] $upper_cap_y
+}
+
+# ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+# Contacts fill each side, 0.2 um in from the diffusion edges.
+set inner_y1 [expr {$height - $ring_width}]
+set inset    0.2
+foreach {a0 b0 a1 b1} [list \
+    $x0       0         $x1       $ring_width \
+    $x0       $inner_y1 $x1       $height \
+    $x0       0         $inner_x0 $height \
+    $inner_x1 0         $x1       $height] {
+    rect psd $a0 $b0 $a1 $b1
+    rect m1  $a0 $b0 $a1 $b1
+    rect psc [expr {$a0 + $inset}] [expr {$b0 + $inset}] [expr {$a1 - $inset}] [expr {$b1 - $inset}]
+}
+
+straps $switch_centres [expr {$switch_half_x - 0.1}] $switch_y 1.0
+straps $bias_centres   [expr {$bias_half_x - 0.1}]   $bias_y   0.6
+
+# ------------------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------------------
+foreach net {RFP RFN IFP IFN} {
+    rect m4 $x0 $track_y($net) $x1 [expr {$track_y($net) + $track_width}]
+}
+rect m3 $x0 $bias_rail $x1 [expr {$bias_rail + $bus_width}]
+
+# ------------------------------------------------------------------------------
+# Switch combs, buses and drops
+# ------------------------------------------------------------------------------
+set drain_top  [expr {$drain_bus + $bus_width}]
+set source_top [expr {$source_bus + $bus_width}]
+foreach {name side offset drain source row} $switches {
+    set x [expr {$side * $offset}]
+    set drains {}
+    set sources {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set column [expr {$x + $side * ($i - $fingers / 2.0) * $pitch}]
+        if {$i % 2 == 0} { lappend drains $column } else { lappend sources $column }
+    }
+
+    if {$strip_width > 0.2} {
+        foreach column [concat $drains $sources] {
+            rect m2 [expr {$column - $strip_width / 2.0}] [expr {$switch_y - $strip_end}] \
+                    [expr {$column + $strip_width / 2.0}] [expr {$switch_y + $strip_end}]
+        }
+    }
+
+    # Drain combs rise to the drain bus, source combs fall to the source bus
+    foreach column $drains {
+        rect via2 [expr {$column - 0.1}] [expr {$switch_y + $comb_start}] \
+                  [expr {$column + 0.1}] [expr {$switch_y + $strip_half}]
+        rect m3   [expr {$column - 0.1}] [expr {$switch_y + $comb_start - 0.06}] \
+                  [expr {$column + 0.1}] $drain_top
+    }
+    foreach column $sources {
+        rect via2 [expr {$column - 0.1}] [expr {$switch_y - $strip_half}] \
+                  [expr {$column + 0.1}] [expr {$switch_y - $comb_start}]
+        rect m3   [expr {$column - 0.1}] $source_bus \
+                  [expr {$column + 0.1}] [expr {$switch_y - $comb_start + 0.06}]
+    }
+    set columns [concat $drains $sources]
+    set low  [expr {[tcl::mathfunc::min {*}$columns] - 0.1}]
+    set high [expr {[tcl::mathfunc::max {*}$columns] + 0.1}]
+    rect m3 $low $drain_bus  $high $drain_top
+    rect m3 $low $source_bus $high $source_top
+
+    # Drops to the RF and IF tracks
+    set drop [expr {min($drop_width, $high - $low) / 2.0}]
+    set rf_top [expr {$track_y($drain) + $track_width}]
+    set if_top [expr {$track_y($source) + $track_width}]
+    rect m3   [expr {$x - $drop}] $drain_bus [expr {$x + $drop}] $rf_top
+    rect via3 [expr {$x - $drop + 0.1}] [expr {$track_y($drain) + 0.1}] \
+              [expr {$x + $drop - 0.1}] [expr {$rf_top - 0.1}]
+    rect m3   [expr {$x - $drop}] $track_y($source) [expr {$x + $drop}] $source_top
+    rect via3 [expr {$x - $drop + 0.1}] [expr {$track_y($source) + 0.1}] \
+              [expr {$x + $drop - 0.1}] [expr {$if_top - 0.1}]
+}
+
+# ------------------------------------------------------------------------------
+# Gate lines, bias resistors and bottom plates
+# ------------------------------------------------------------------------------
+foreach {name side offset drain source row} $switches {
+    set x [expr {$side * $offset}]
+    if {$row eq "lower"} {
+        set stack_y $lower_stack
+        set cap_y   $lower_cap_y
+    } else {
+        set stack_y $upper_stack
+        set cap_y   $upper_cap_y
+    }
+
+    # Gate line
+    rect m2 [expr {$x - $line_width / 2.0}] [expr {$switch_y + $gate_strip}] \
+            [expr {$x + $line_width / 2.0}] $stack_y
+    stack $x $stack_y
+
+    # Bottom plate tab, bent where the line misses the plate
+    set plate_x0 [expr {$side * $column_x - $plate_x + $stack_half}]
+    set plate_x1 [expr {$side * $column_x + $plate_x - $stack_half}]
+    set tab_x    [expr {min(max($x, $plate_x0), $plate_x1)}]
+    rect m5 [expr {min($x, $tab_x) - $stack_half}] [expr {$stack_y - $stack_half}] \
+            [expr {max($x, $tab_x) + $stack_half}] [expr {$stack_y + $stack_half}]
+    rect m5 [expr {$tab_x - $stack_half}] [expr {$stack_y - $stack_half}] \
+            [expr {$tab_x + $stack_half}] [expr {$cap_y - $plate_y + 0.1}]
+
+    # Bias resistor, gate end up and VG end down on the rail
+    set bias_x   [expr {$x + $side * $bias_offset}]
+    set top_y    [expr {$bias_y + $bias_terminal}]
+    set bottom_y [expr {$bias_y - $bias_terminal}]
+    rect m2   [expr {min($x, $bias_x) - $bias_pad}] [expr {$top_y - 0.185}] \
+              [expr {max($x, $bias_x) + $bias_pad}] [expr {$top_y + 0.185}]
+    rect m2   [expr {$bias_x - 0.2}] [expr {$bottom_y - 0.2}] \
+              [expr {$bias_x + 0.2}] [expr {$bottom_y + 0.2}]
+    rect via2 [expr {$bias_x - 0.1}] [expr {$bottom_y - 0.1}] \
+              [expr {$bias_x + 0.1}] [expr {$bottom_y + 0.1}]
+}
+
+# ------------------------------------------------------------------------------
+# LO top plates
+# ------------------------------------------------------------------------------
+# Each column's plates are bridged across the row gap, where the LO line
+# enters from its own edge.  The line keeps 0.6 um off both capacitors (MIM.e).
+foreach side {-1 1} edge [list $x0 $x1] {
+    set centre [expr {$side * $column_x}]
+    rect m6 [expr {$centre - $top_plate_x}] [expr {$lower_cap_y + $top_plate_y - 1.0}] \
+            [expr {$centre + $top_plate_x}] [expr {$upper_cap_y - $top_plate_y + 1.0}]
+    set inner [expr {$centre + $side * ($top_plate_x - 1.0)}]
+    rect m6 [expr {min($edge, $inner)}] [expr {$lo_y - $lo_half}] \
+            [expr {max($edge, $inner)}] [expr {$lo_y + $lo_half}]
+}
+
+# ==============================================================================
+# Pins
+# ==============================================================================
+set left  [expr {$x0 + $pin_length}]
+set right [expr {$x1 - $pin_length}]
+pin RFP 1 m4 $x0    $rf_near                  $left [expr {$rf_near + $track_width}]
+pin RFN 2 m4 $right $rf_far                   $x1   [expr {$rf_far + $track_width}]
+pin LOP 3 m6 $x0    [expr {$lo_y - $lo_half}] $left [expr {$lo_y + $lo_half}]
+pin LON 4 m6 $right [expr {$lo_y - $lo_half}] $x1   [expr {$lo_y + $lo_half}]
+pin IFP 5 m4 $x0    $if_far                   $left [expr {$if_far + $track_width}]
+pin IFN 6 m4 $right $if_near                  $x1   [expr {$if_near + $track_width}]
+pin VG  7 m3 $x0    $bias_rail                $left [expr {$bias_rail + $bus_width}]
+pin VSS 8 m1 $x0    0                         $left $ring_width
+
+# ==============================================================================
+# Output
+# ==============================================================================
+puts [format "ring_mixer: %.2f um x %.2f um" [expr {$x1 - $x0}] $height]
+gds write $env(GDS_OUT)
+quit -noprompt
