@@ -157,12 +157,19 @@ def evaluate(data, plan, fingers):
 
 
 def size(data, plan):
+    r1, _ = first_resistor(float(plan.if_hz))
+    budget = SOURCE_OVER_R1 * r1 - RF_SOURCE_OHM / 2.0
     for fingers in range(1, MAX_FINGERS + 1):
-        sizes = evaluate(data, plan, fingers)
+        try:
+            sizes = evaluate(data, plan, fingers)
+        except devices.DeviceDataError as error:
+            raise SizingError(f"IF {float(plan.if_hz) / 1e6:g} MHz allows an R_eff of {budget:.1f} ohm at most, "
+                              f"and at {fingers} fingers {error}") from None
         if sizes.source_ohm <= SOURCE_OVER_R1 * sizes.r1_ohm:
             break
     else:
-        raise SizingError(f"no switch of up to {MAX_FINGERS} fingers meets the source impedance rule")
+        raise SizingError(f"IF {float(plan.if_hz) / 1e6:g} MHz allows an R_eff of {budget:.1f} ohm at most, "
+                          f"which no switch of up to {MAX_FINGERS} fingers meets")
 
     limit = float(plan.lo_hz) / BIAS_CORNER_BELOW_LO
     name, corner_hz = worst(sizes.bias_corner)

@@ -33,10 +33,10 @@ def device_line(sizes, drain, gate):
 # ==============================================================================
 # R_eff: DC sweep of the whole switch, averaged over the same gate waveform
 # ==============================================================================
-@pytest.mark.parametrize("name", ["a", "b"])
-def test_effective_resistance_against_dc_sweep(data, name, tmp_path):
+@pytest.mark.parametrize("name, corner_name", [("a", "tt"), ("b", "tt"), ("a", "ss")])
+def test_effective_resistance_against_dc_sweep(data, name, corner_name, tmp_path):
     sizes = sized(data, name)
-    corner = BY_NAME["tt"]
+    corner = BY_NAME[corner_name]
     deck = f"""* R_eff of the plan {name} switch
 .lib cornerMOSlv.lib {corner.mos}
 .temp {corner.temp}
@@ -51,10 +51,12 @@ wrdata sweep.txt -i(vds)
 .end
 """
     sweep = ngspice.run(deck, ["sweep.txt"], tmp_path)["sweep.txt"]
-    wave = switch.swing(data, corner, sizes.ratio["tt"])
+    wave = switch.swing(data, corner, sizes.ratio[corner_name])
     conductance = numpy.interp(wave, sweep[:, 0], sweep[:, 1] / VDS)
     simulated = 1.0 / conductance.mean()
-    assert simulated == pytest.approx(sizes.r_eff_ohm["tt"], rel=0.05)
+    print(f"plan {name} {corner_name}: R_eff predicted {sizes.r_eff_ohm[corner_name]:.2f} ohm, "
+          f"simulated {simulated:.2f} ohm")
+    assert simulated == pytest.approx(sizes.r_eff_ohm[corner_name], rel=0.02)
 
 
 # ==============================================================================
@@ -133,3 +135,40 @@ wrdata capacitance.txt capacitance
     tables = ngspice.run(deck, ["resistance.txt", "capacitance.txt"], tmp_path)
     assert tables["capacitance.txt"][0, 1] == pytest.approx(sizes.coupling_f, rel=0.01)
     assert tables["resistance.txt"][0, 1] == pytest.approx(sizes.bias_ohm, rel=0.02)
+
+
+# ==============================================================================
+# R_eff in a transient, with the coupling divider simulated
+# ==============================================================================
+@pytest.mark.parametrize("name", ["a", "b"])
+def test_effective_resistance_in_transient(data, name, tmp_path):
+    sizes = sized(data, name)
+    frequency_plan = plan.load(ROOT / "plans" / f"{name}.toml")
+    corner = BY_NAME["tt"]
+    vdd = data.vdd["tt"]
+    lo_hz = float(frequency_plan.lo_hz)
+    period = 1.0 / lo_hz
+    side, length = sizes.coupling_side_um, sizes.bias_length_um
+    deck = f"""* R_eff of the plan {name} switch under its LO drive
+.lib cornerMOSlv.lib {corner.mos}
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.temp {corner.temp}
+.option reltol=1e-5
+vlo lo 0 dc 0 sin(0 {vdd / 2} {lo_hz})
+vbias vg 0 dc {switch.VG_FRACTION * vdd}
+xcc lo gate cap_cmim w={side}u l={side}u m=1
+xrb gate vg 0 rppd w=0.5u l={length}u b=0 m=1
+vds drain 0 dc {VDS}
+{device_line(sizes, "drain", "gate")}
+.control
+tran {period / 400:.4e} {30 * period:.4e} {20 * period:.4e} {period / 400:.4e}
+linearize
+wrdata drain.txt -i(vds)
+.endc
+.end
+"""
+    table = ngspice.run(deck, ["drain.txt"], tmp_path)["drain.txt"]
+    simulated = VDS / table[:, 1].mean()
+    print(f"plan {name} tt transient: R_eff predicted {sizes.r_eff_ohm['tt']:.2f} ohm, simulated {simulated:.2f} ohm")
+    assert simulated == pytest.approx(sizes.r_eff_ohm["tt"], rel=0.05)
