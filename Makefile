@@ -11,7 +11,7 @@ export PDK_ROOT PDK
 
 BUILD     := build/$(PLAN)
 SIZES     := $(BUILD)/sizes.tcl
-CELLS     := ring_mixer
+CELLS     := ring_mixer polyphase_filter downconverter
 NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS   := $(CELLS:%=$(BUILD)/gds/%.gds)
 CONFIGS   := downconverter pll
@@ -52,11 +52,14 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(SIZES) xschem/xschemrc
 # ==============================================================================
 layout: $(LAYOUTS)
 
-$(BUILD)/gds/%.gds: layout/%.tcl layout/fix_gds.py $(SIZES)
+$(BUILD)/gds/%.gds: layout/%.tcl $(wildcard layout/draw.tcl) layout/fix_gds.py $(SIZES)
 	@mkdir -p $(BUILD)/magic $(dir $@)
 	cd $(BUILD)/magic && SIZES=$(abspath $(SIZES)) GDS_OUT=$(abspath $(BUILD)/magic/$*.gds) \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null
 	$(KLAYOUT_PYTHON) layout/fix_gds.py $(BUILD)/magic/$*.gds $@
+
+# The top cell places the Magic views that the cell generators leave behind
+$(BUILD)/gds/downconverter.gds: $(BUILD)/gds/ring_mixer.gds $(BUILD)/gds/polyphase_filter.gds
 
 # ==============================================================================
 # Sign-off
