@@ -24,8 +24,8 @@ The table lists each finding with its failing case, severity, fix and coverage.
    * - R1
      - One filter resistor 30 % too large does not reliably break the irr row. A second-stage resistor leaves 37 to 58 dB, the best first-stage one only 28 to 30 dB at ss, and lengthening an rppd by 30 % raises it by only 27 % because of its heads.
      - serious
-     - The tool predicts the faulted image rejection for all eight resistors at every corner and names the worst. The fault raises that resistor by 30 % with its heads. Among pole orders with the same nominal minimum the one with the deeper fault is taken. The source impedance is held at most 0.1 R1. A second fault is planted against irr_mc. The filter is never retuned to catch the fault.
-     - The source impedance rule: ``tests/test_switch.py`` (test_source_rule_holds_with_fewest_fingers). The fault prediction and the two ``[[fault]]`` entries are not written yet (``planned:sizing:fault_prediction*``, ``planned:downconverter:fault_r30*``).
+     - The tool predicts the faulted image rejection for all eight resistors at every corner and names the worst. The fault raises that resistor by 30 % with its heads. Among pole orders with the same nominal minimum the one with the deeper fault is taken. The source impedance is held at most 0.1 R1. The second fault against irr_mc was withdrawn by R13. The filter is never retuned to catch the fault.
+     - ``tests/test_filter.py`` (test_named_fault_is_a_decibel_below_the_limit, test_pole_order_pick, test_source_within_a_tenth_of_r1). The ``[[fault]]`` entry is not written yet (``planned:downconverter:fault_r30*``).
    * - R2
      - Plan b ran in CI from the start, but both plans shared one report folder and no pending row could be narrowed to one plan.
      - serious
@@ -45,12 +45,12 @@ The table lists each finding with its failing case, severity, fix and coverage.
      - The filter RC spread left out the rppd temperature coefficient, so the ss edge lost about 3 dB.
      - minor
      - The spread is derived from the kit models at each corner temperature, for the drawn geometry with heads.
-     - Not written yet (``planned:sizing:filter_prediction*``).
+     - ``tests/test_filter.py`` (test_spread_comes_from_the_device_data) and the RC product against one rppd and one cap_cmim at ss and ff in ``tests/test_passives_ngspice.py``.
    * - R6
      - rppd mismatch alone put the 40 dB mismatch stretch row at even odds.
      - minor
      - Resistor area is sized from the kit mismatch coefficient for a predicted worst of 40 samples of at least 43 dB.
-     - Not written yet (``planned:sizing:filter_prediction*``, ``downconverter:spec:irr*``).
+     - ``tests/test_filter.py`` (test_worst_of_forty_meets_the_target_at_the_narrowest_width). The comparison with the irr_mc figure of signoff waits for the conversion bench (``downconverter:spec:irr*``).
    * - R7
      - At ss, 125 C and 1.08 V, cascoded 40 um by 1 um sources droop 3 to 6 % at the window edges.
      - minor
@@ -70,9 +70,49 @@ The table lists each finding with its failing case, severity, fix and coverage.
      - The rotation sense was flipped in both the filter and the mixer order, so for plan b the flips cancelled.
      - minor
      - The sense is chosen only at the top level, by the order of the Q mixer outputs. The polyphase filter is the same for both plans.
-     - The tool states the order in ``sizes.json`` (``tests/test_output.py``). The test that the predicted image rejection exceeds 40 dB for both LO sides is not written yet (``planned:sizing:irr_prediction*``).
+     - ``tests/test_filter.py`` (test_rejection_exceeds_forty_for_both_lo_sides), ``tests/test_output.py`` for the stated order, and ``tests/test_top_layout.py`` for the netlisted order.
    * - R11
      - freq_error_ppm was a signed mean under a lone maximum, so a locked loop could fail at random.
      - serious
      - The figure is the magnitude of the mean.
      - Not written yet (``pll:spec:lock*``).
+
+3. Review of the sizing change after the first cell
+===================================================
+
+The first cell showed that the switch rule could not size every plan in range. The sizing of the switch, the filter and the input range was changed, and the change was worked through again with a nodal model and transistor-level rings before the filter was built. The table lists the findings with the same columns as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A filter capacitor of ten times the IF load, with the source held at 0.1 R1, capped the IF near 310 MHz with one coupling capacitor. A 50 ohm LO source left out of the divider overstated the gate swing (0.91 instead of 0.83 at plan a).
+     - serious
+     - Both stages take the smallest equal capacitor within 2 dB of an ideal-source unloaded filter. The source stays at most 0.1 R1. The divider includes the LO source and both gates on each LO pin, and a coupling capacitor may be split over several cap_cmim.
+     - ``tests/test_polyphase.py`` (test_source_and_load_leave_rejection_unchanged), ``tests/test_filter_ngspice.py`` (the model against an AC run, and source and load in ngspice), ``tests/test_switch_ngspice.py`` (the divider against a transient from 50 ohm), and the high-IF plans of ``tests/cases/plans`` in ``tests/test_sizing_range.py``.
+   * - R13
+     - A fault against irr_mc is not caught, because the deepest fault at tt stays within 1 dB of the limit.
+     - serious
+     - The fault is planted against the irr row only, on the resistor named over all corners. The tt case is predicted and kept as a listed miss.
+     - ``tests/test_filter.py`` (test_named_fault_is_a_decibel_below_the_limit, and test_tt_fault_is_a_decibel_below_the_limit under ``miss:sizing:fault_tt``).
+   * - R14
+     - At a 600 MHz IF and a 6 GHz LO the coupling capacitors fill most of the area budget.
+     - minor
+     - The tool reports the device and block area of every plan.
+     - ``sizes.json`` (downconverter area), ``tests/test_sizing_range.py`` (test_coupling_split_at_the_if_edge).
+   * - R15
+     - The plan said that R1 rises with the IF, while the capacitor rule makes it fall.
+     - minor
+     - The text was corrected.
+     - None needed.
+   * - R16
+     - The IF floor of 20 MHz could not be reached, because the IF is a multiple of a common frame of at least 50 MHz.
+     - minor
+     - The IF range starts at 50 MHz and ends at 600 MHz.
+     - ``tests/test_plan.py`` (if_below, if_above and the edge plans if_low_edge and if_600_edge).

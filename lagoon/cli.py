@@ -4,20 +4,27 @@
 import argparse
 import sys
 
-from . import devices, ngspice, output, plan, switch
+from . import devices, ngspice, output, plan, sizing, switch
+from . import filter as polyfilter
 from .devices import DATA
 
 
 def command_size(arguments):
     frequency_plan = plan.load(arguments.plan)
     data = devices.load_switch_data(arguments.data)
-    sizes = switch.size(data, frequency_plan)
-    description = output.describe(frequency_plan, sizes)
+    passive = devices.load_passive_data(arguments.data)
+    design = sizing.size(data, passive, frequency_plan)
+    description = output.describe(frequency_plan, design, data, passive)
     output.write(arguments.out, description)
     mixer = description["ring_mixer"]
+    filter_sizes = description["polyphase_filter"]
+    predicted = description["predicted"]
     print(f"{frequency_plan.path}: IF {float(frequency_plan.if_hz) / 1e6:g} MHz, LO {frequency_plan.lo_side} side, "
           f"N = {int(frequency_plan.division)}, switch {mixer['switch_width_um']} um, "
-          f"R_eff {mixer['r_eff_worst_ohm']:.1f} ohm at {mixer['r_eff_worst_corner']}")
+          f"R_eff {mixer['r_eff_worst_ohm']:.1f} ohm at {mixer['r_eff_worst_corner']}, "
+          f"C {filter_sizes['capacitance_f'] * 1e15:.1f} fF, R1 {filter_sizes['r1_ohm']:.0f} ohm, "
+          f"R2 {filter_sizes['r2_ohm']:.0f} ohm, least IRR {min(predicted['irr_db'].values()):.1f} dB, "
+          f"worst of {predicted['mismatch_samples']} {predicted['irr_mismatch_worst_db']:.1f} dB")
 
 
 def command_characterise(arguments):
@@ -60,7 +67,8 @@ def main(argv=None):
     except plan.PlanError as error:
         print(f"lagoon: {error}", file=sys.stderr)
         return 2
-    except (devices.DeviceDataError, switch.SizingError, ngspice.SimulationError) as error:
+    except (devices.DeviceDataError, switch.SizingError, polyfilter.FilterError, sizing.DesignError,
+            ngspice.SimulationError) as error:
         print(f"lagoon: {error}", file=sys.stderr)
         return 1
     return 0

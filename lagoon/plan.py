@@ -19,7 +19,8 @@ KEYS = {
 
 CARRIER_MIN_HZ   = Fraction(500 * 10**6)
 CARRIER_MAX_HZ   = Fraction(6 * 10**9)
-IF_MIN_HZ        = Fraction(20 * 10**6)
+IF_MIN_HZ        = Fraction(50 * 10**6)
+IF_MAX_HZ        = Fraction(600 * 10**6)
 IF_MAX_OF_LO     = Fraction(1, 5)
 REFERENCE_MIN_HZ = Fraction(10 * 10**6)
 REFERENCE_MAX_HZ = Fraction(200 * 10**6)
@@ -149,7 +150,9 @@ def check(plan):
 
     if_hz = plan.if_hz
     if if_hz < IF_MIN_HZ:
-        raise PlanError(path, "rf_ghz, lo_ghz", f"IF of {_mhz(if_hz)} is below 20 MHz")
+        raise PlanError(path, "rf_ghz, lo_ghz", f"IF of {_mhz(if_hz)} is below 50 MHz")
+    if if_hz > IF_MAX_HZ:
+        raise PlanError(path, "rf_ghz, lo_ghz", f"IF of {_mhz(if_hz)} is above 600 MHz")
     if if_hz > IF_MAX_OF_LO * plan.lo_hz:
         raise PlanError(path, "rf_ghz, lo_ghz",
                         f"IF of {_mhz(if_hz)} is above 0.2 of the LO ({_mhz(plan.lo_hz / 5)})")

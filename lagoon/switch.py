@@ -13,8 +13,8 @@ from .corners import CORNERS
 # Design rules and conditions
 # ==============================================================================
 RF_SOURCE_OHM          = 100.0
-IF_LOAD_F              = 50e-15
-FILTER_CAP_OVER_LOAD   = 10.0
+LO_SOURCE_OHM          = 50.0
+GATES_PER_LO_PIN       = 2
 SOURCE_OVER_R1         = 0.1
 COUPLING_OVER_GATE     = 10.0
 BIAS_CORNER_BELOW_LO   = 10.0
@@ -22,17 +22,17 @@ GATE_WIRING_F          = 5e-15
 LO_PEAK_OF_VDD         = 0.5
 THETA_POINTS           = 720
 MAX_FINGERS            = 64
+MAX_COUPLING_COUNT     = 4
+COUPLING_SIDE_MAX_UM   = 30.0
 
 # The gate swings over 0 to vdd at this bias, the highest that keeps the thin
 # oxide inside the supply range with the LO at vdd/2 peak.
 VG_FRACTION            = 0.5
 
-# The bias corner is placed twice as far below the LO as the rule asks, which
-# covers the rppd and cap_cmim corner spread.
+# The bias corner is placed twice as far below the LO as the rule asks, at
+# every corner of the characterised rppd and cap_cmim data.
 BIAS_CORNER_TARGET     = 20.0
 BIAS_WIDTH_UM          = 0.5
-RPPD_TC1               = 170e-6
-RPPD_SCALE             = {"tt": 1.0, "ss": 1.1, "ff": 0.9}
 
 
 class SizingError(Exception):
@@ -42,12 +42,6 @@ class SizingError(Exception):
 # ==============================================================================
 # Equations
 # ==============================================================================
-def first_resistor(if_hz):
-    """R1 and C1 of the first filter stage, with its pole at the IF."""
-    capacitance = FILTER_CAP_OVER_LOAD * IF_LOAD_F
-    return 1.0 / (2.0 * math.pi * if_hz * capacitance), capacitance
-
-
 def gate_waveform(vg, amplitude, points=THETA_POINTS):
     theta = numpy.linspace(0.0, 2.0 * math.pi, points, endpoint=False)
     return vg + amplitude * numpy.cos(theta)
@@ -61,10 +55,14 @@ def effective_resistance(conductance_per_um, width_um):
     return 1.0 / mean
 
 
-def divider_ratio(coupling_f, gate_f, wiring_f, bias_ohm, frequency_hz):
-    """LO pin to gate: coupling capacitor against gate, wiring and bias resistor."""
+def divider_ratio(coupling_f, gate_f, wiring_f, bias_ohm, frequency_hz,
+                  source_ohm=LO_SOURCE_OHM, gates=GATES_PER_LO_PIN):
+    """Open-circuit LO source to gate, with the LO pin driving several coupled gates."""
     omega = 2.0 * math.pi * frequency_hz
-    return abs(1j * omega * coupling_f / (1j * omega * (coupling_f + gate_f + wiring_f) + 1.0 / bias_ohm))
+    gate = 1.0 / (1j * omega * (gate_f + wiring_f) + 1.0 / bias_ohm)
+    branch = 1.0 / (1j * omega * coupling_f) + gate
+    pin = branch / gates
+    return abs(pin / (pin + source_ohm) * gate / branch)
 
 
 def bias_corner_hz(bias_ohm, capacitance_f):
@@ -80,10 +78,6 @@ def worst(values, largest=True):
     return name, values[name]
 
 
-def rppd_scale(corner):
-    return RPPD_SCALE[corner.name] * (1.0 + RPPD_TC1 * (corner.temp - 27.0))
-
-
 # ==============================================================================
 # Sizing
 # ==============================================================================
@@ -93,11 +87,11 @@ class SwitchSizes:
     finger_width_um: float
     length_um: float
     coupling_side_um: float
+    coupling_count: int
     coupling_f: float
     bias_length_um: float
     bias_ohm: float
     r1_ohm: float
-    c1_f: float
     vg_fraction: float = VG_FRACTION
     gate_max_f: dict = field(default_factory=dict)
     gate_min_f: dict = field(default_factory=dict)
@@ -117,15 +111,37 @@ class SwitchSizes:
     def source_ohm(self):
         return self.worst_corner[1] + RF_SOURCE_OHM / 2.0
 
+    def source_at(self, corner):
+        return self.r_eff_ohm[corner] + RF_SOURCE_OHM / 2.0
+
 
 def swing(data, corner, ratio):
     vdd = data.vdd[corner.name]
     return gate_waveform(VG_FRACTION * vdd, ratio * LO_PEAK_OF_VDD * vdd)
 
 
-def evaluate(data, plan, fingers):
+def coupling_capacitors(passive, capacitance_f):
+    """Fewest equal cap_cmim squares in parallel that hold the capacitance."""
+    largest = passive.cmim_capacitance(COUPLING_SIDE_MAX_UM, COUPLING_SIDE_MAX_UM, "tt")
+    count = max(1, math.ceil(capacitance_f / largest - 1e-9))
+    if count > MAX_COUPLING_COUNT:
+        raise SizingError(f"the coupling capacitor of {capacitance_f * 1e12:.2f} pF needs {count} "
+                          f"cap_cmim squares, over the {MAX_COUPLING_COUNT} allowed per gate")
+    side = passive.cmim_square_side(capacitance_f / count)
+    return side, count
+
+
+def bias_length(passive, lo_hz, capacitance):
+    """Shortest bias rppd whose corner lies BIAS_CORNER_TARGET below the LO at every corner."""
+    lengths = []
+    for name, farads in capacitance.items():
+        target = 1.0 / (2.0 * math.pi * (lo_hz / BIAS_CORNER_TARGET) * farads)
+        lengths.append(passive.rppd_length(target, BIAS_WIDTH_UM, name))
+    return max(lengths)
+
+
+def evaluate(data, passive, plan, fingers, r1_ohm):
     lo_hz = float(plan.lo_hz)
-    r1, c1 = first_resistor(float(plan.if_hz))
     width = fingers * data.finger_width_um
 
     gate_max, gate_min = {}, {}
@@ -134,38 +150,34 @@ def evaluate(data, plan, fingers):
         gate_max[corner.name] = float(capacitance.max())
         gate_min[corner.name] = float(capacitance.min())
 
-    side = devices.cmim_square_side(COUPLING_OVER_GATE * worst(gate_max)[1])
-    coupling = devices.cmim_capacitance(side, side)
+    side, count = coupling_capacitors(passive, COUPLING_OVER_GATE * worst(gate_max)[1])
+    coupling = {corner.name: count * passive.cmim_capacitance(side, side, corner.name) for corner in CORNERS}
+    smallest = {name: coupling[name] + gate_min[name] for name in coupling}
+    length = bias_length(passive, lo_hz, smallest)
+    bias = passive.rppd_resistance(BIAS_WIDTH_UM, length, "tt")
 
-    smallest = worst({name: coupling * devices.CMIM_SCALE[name] + gate_min[name] for name in gate_min},
-                     largest=False)[1]
-    bias_target = 1.0 / (2.0 * math.pi * (lo_hz / BIAS_CORNER_TARGET) * smallest)
-    bias_length = devices.rppd_length(bias_target, BIAS_WIDTH_UM)
-    bias = devices.rppd_resistance(BIAS_WIDTH_UM, bias_length)
-
-    sizes = SwitchSizes(fingers, data.finger_width_um, data.length_um, side, coupling,
-                        bias_length, bias, r1, c1, VG_FRACTION, gate_max, gate_min)
+    sizes = SwitchSizes(fingers, data.finger_width_um, data.length_um, side, count, coupling["tt"],
+                        length, bias, r1_ohm, VG_FRACTION, gate_max, gate_min)
     for corner in CORNERS:
         name = corner.name
-        coupling_here = coupling * devices.CMIM_SCALE[name]
-        bias_here = bias * rppd_scale(corner)
-        sizes.bias_corner[name] = bias_corner_hz(bias_here, coupling_here + gate_min[name])
-        sizes.ratio[name] = divider_ratio(coupling_here, gate_max[name], GATE_WIRING_F, bias_here, lo_hz)
+        bias_here = passive.rppd_resistance(BIAS_WIDTH_UM, length, name)
+        sizes.bias_corner[name] = bias_corner_hz(bias_here, smallest[name])
+        sizes.ratio[name] = divider_ratio(coupling[name], gate_max[name], GATE_WIRING_F, bias_here, lo_hz)
         conductance = data.conductance_per_um(name, swing(data, corner, sizes.ratio[name]))
         sizes.r_eff_ohm[name] = effective_resistance(conductance, width)
     return sizes
 
 
-def size(data, plan):
-    r1, _ = first_resistor(float(plan.if_hz))
-    budget = SOURCE_OVER_R1 * r1 - RF_SOURCE_OHM / 2.0
+def size(data, passive, plan, r1_ohm):
+    """Fewest fingers whose worst-corner source stays within 0.1 R1."""
+    budget = SOURCE_OVER_R1 * r1_ohm - RF_SOURCE_OHM / 2.0
     for fingers in range(1, MAX_FINGERS + 1):
         try:
-            sizes = evaluate(data, plan, fingers)
+            sizes = evaluate(data, passive, plan, fingers, r1_ohm)
         except devices.DeviceDataError as error:
             raise SizingError(f"IF {float(plan.if_hz) / 1e6:g} MHz allows an R_eff of {budget:.1f} ohm at most, "
                               f"and at {fingers} fingers {error}") from None
-        if sizes.source_ohm <= SOURCE_OVER_R1 * sizes.r1_ohm:
+        if sizes.source_ohm <= SOURCE_OVER_R1 * r1_ohm:
             break
     else:
         raise SizingError(f"IF {float(plan.if_hz) / 1e6:g} MHz allows an R_eff of {budget:.1f} ohm at most, "
@@ -176,3 +188,29 @@ def size(data, plan):
     if corner_hz > limit:
         raise SizingError(f"bias corner {corner_hz / 1e6:.0f} MHz at {name} is not ten times below the LO")
     return sizes
+
+
+# ==============================================================================
+# Mismatch: threshold shifts of the eight switches
+# ==============================================================================
+def shifted_resistance(data, sizes, corner, shift_v):
+    """R_eff of one switch whose threshold is shift_v higher, as a gate bias shift."""
+    wave = swing(data, corner, sizes.ratio[corner.name]) - shift_v
+    return effective_resistance(data.conductance_per_um(corner.name, wave), sizes.width_um)
+
+
+# Switches of one mixer on each IF output (M1 to M4 in the schematic order)
+IF_SWITCHES = {"IFP": (0, 3), "IFN": (1, 2)}
+
+
+def phase_sources(data, sizes, corner, shifts_v, swapped=False):
+    """Source resistance of IN0..IN3 for threshold shifts of I M1..M4 then Q M1..M4."""
+    resistances = [shifted_resistance(data, sizes, corner, shift) for shift in shifts_v]
+    order = ((0, "IFP"), (1, "IFN"), (0, "IFN"), (1, "IFP")) if swapped else \
+            ((0, "IFP"), (1, "IFP"), (0, "IFN"), (1, "IFN"))
+    phases = []
+    for mixer, output in order:
+        first, second = IF_SWITCHES[output]
+        pair = resistances[4 * mixer + first], resistances[4 * mixer + second]
+        phases.append(RF_SOURCE_OHM / 2.0 + 0.5 * (pair[0] + pair[1]))
+    return phases

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # conftest.py    Shared paths for the tests
 # ------------------------------------------------------------------------------
+import functools
 import os
 import subprocess
 import sys
@@ -19,3 +20,11 @@ def run_lagoon(tmp_path):
         return subprocess.run([sys.executable, "-m", "lagoon", *map(str, arguments)],
                               cwd=tmp_path, env=environment, capture_output=True, text=True)
     return run
+
+
+@functools.lru_cache(maxsize=None)
+def design_of(name):
+    """Sized design of a shipped plan, shared by every test of the session."""
+    from lagoon import devices, plan, sizing
+    return sizing.size(devices.load_switch_data(), devices.load_passive_data(),
+                       plan.load(ROOT / "plans" / f"{name}.toml"))

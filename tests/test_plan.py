@@ -20,7 +20,8 @@ FAILING = {
     "lo_above":           ("lo_ghz",                "outside 500 MHz to 6000 MHz"),
     "reference_below":    ("reference_mhz",         "outside 10 MHz to 200 MHz"),
     "reference_above":    ("reference_mhz",         "outside 10 MHz to 200 MHz"),
-    "if_below":           ("rf_ghz, lo_ghz",        "IF of 19.99 MHz is below 20 MHz"),
+    "if_below":           ("rf_ghz, lo_ghz",        "IF of 49.99 MHz is below 50 MHz"),
+    "if_above":           ("rf_ghz, lo_ghz",        "IF of 600.1 MHz is above 600 MHz"),
     "if_above_low_side":  ("rf_ghz, lo_ghz",        "IF of 500.1 MHz is above 0.2 of the LO"),
     "if_above_high_side": ("rf_ghz, lo_ghz",        "IF of 500.1 MHz is above 0.2 of the LO"),
     "division_fraction":  ("reference_mhz, lo_ghz", "is not a whole number"),
@@ -35,7 +36,7 @@ FAILING = {
 }
 
 PASSING = ["rf_low_edge", "rf_high_edge", "lo_low_edge", "lo_high_edge", "reference_low_edge",
-           "reference_high_edge", "if_high_edge", "frame_edge"]
+           "reference_high_edge", "if_high_edge", "frame_edge", "if_low_edge", "if_600_edge"]
 
 
 @pytest.mark.parametrize("case", sorted(FAILING))

@@ -6,8 +6,8 @@ import math
 import numpy
 import pytest
 
-from lagoon import devices, plan, switch
-from conftest import ROOT
+from lagoon import devices, plan, sizing, switch
+from conftest import design_of
 
 
 @pytest.fixture(scope="module")
@@ -15,28 +15,41 @@ def data():
     return devices.load_switch_data()
 
 
+@pytest.fixture(scope="module")
+def passive():
+    return devices.load_passive_data()
+
+
 @pytest.fixture(scope="module", params=["a", "b"])
-def sized(request, data):
-    frequency_plan = plan.load(ROOT / "plans" / f"{request.param}.toml")
-    return frequency_plan, switch.size(data, frequency_plan)
+def sized(request, data, passive):
+    design = design_of(request.param)
+    return design.plan, design.switch
 
 
 # ==============================================================================
 # Equations against hand calculations
 # ==============================================================================
-def test_first_resistor():
-    resistance, capacitance = switch.first_resistor(300e6)
-    assert capacitance == pytest.approx(500e-15)
-    assert resistance == pytest.approx(1061.033, rel=1e-5)
-
-
 def test_divider_ratio_without_bias_resistor():
-    assert switch.divider_ratio(1e-12, 100e-15, 5e-15, 1e30, 2.5e9) == pytest.approx(1 / 1.105, rel=1e-9)
+    assert switch.divider_ratio(1e-12, 100e-15, 5e-15, 1e30, 2.5e9, source_ohm=0.0) == pytest.approx(1 / 1.105, rel=1e-9)
 
 
 def test_divider_ratio_with_bias_resistor():
     # |j 0.0157080| / |0.001 + j 0.0173573| = 0.0157080 / 0.0173861 at 2.5 GHz
-    assert switch.divider_ratio(1e-12, 100e-15, 5e-15, 1000.0, 2.5e9) == pytest.approx(0.903479, rel=1e-5)
+    assert switch.divider_ratio(1e-12, 100e-15, 5e-15, 1000.0, 2.5e9, source_ohm=0.0) == pytest.approx(0.903479, rel=1e-5)
+
+
+def test_divider_ratio_with_lo_source():
+    # Two branches of 1 pF in series with 105 fF load the pin with 2 x 95.02 fF = 190.05 fF,
+    # whose reactance at 2.5 GHz is 334.98 ohm: |-j334.98 / (50 - j334.98)| = 0.98902,
+    # times the capacitive divider 1 / 1.105 = 0.89504
+    ratio = switch.divider_ratio(1e-12, 100e-15, 5e-15, 1e30, 2.5e9, source_ohm=50.0, gates=2)
+    assert ratio == pytest.approx(0.89504, rel=1e-4)
+
+
+def test_lo_source_lowers_the_swing():
+    with_source = switch.divider_ratio(1e-12, 100e-15, 5e-15, 1000.0, 2.5e9)
+    without = switch.divider_ratio(1e-12, 100e-15, 5e-15, 1000.0, 2.5e9, source_ohm=0.0)
+    assert with_source < without
 
 
 def test_effective_resistance_of_constant_conductance():
@@ -109,7 +122,7 @@ def test_worst_of_nothing():
 
 
 def test_worst_corner_of_sizes():
-    sizes = switch.SwitchSizes(1, 4.0, 0.13, 10.0, 1e-13, 1.0, 1e3, 1e3, 5e-13)
+    sizes = switch.SwitchSizes(1, 4.0, 0.13, 10.0, 1, 1e-13, 1.0, 1e3, 1e3)
     sizes.r_eff_ohm = {"tt": 30.0, "ss": 45.0, "ff": 20.0}
     assert sizes.worst_corner == ("ss", 45.0)
     sizes.r_eff_ohm = {"tt": 30.0, "ss": 15.0, "ff": 50.0}
@@ -119,17 +132,27 @@ def test_worst_corner_of_sizes():
 # ==============================================================================
 # Rules held by the sized switches of both plans
 # ==============================================================================
-def test_source_rule_holds_with_fewest_fingers(sized, data):
+def test_source_rule_holds_with_fewest_fingers(sized, data, passive):
     frequency_plan, sizes = sized
     limit = switch.SOURCE_OVER_R1 * sizes.r1_ohm
     assert sizes.source_ohm <= limit
-    smaller = switch.evaluate(data, frequency_plan, sizes.fingers - 1)
+    smaller = switch.evaluate(data, passive, frequency_plan, sizes.fingers - 1, sizes.r1_ohm)
     assert smaller.source_ohm > limit
 
 
 def test_coupling_is_ten_gates(sized):
     _, sizes = sized
     assert sizes.coupling_f >= 10 * max(sizes.gate_max_f.values())
+
+
+def test_coupling_split_over_squares(passive):
+    largest = passive.cmim_capacitance(30.0, 30.0, "tt")
+    assert switch.coupling_capacitors(passive, 0.9 * largest)[1] == 1
+    side, count = switch.coupling_capacitors(passive, 1.1 * largest)
+    assert count == 2
+    assert 2 * passive.cmim_capacitance(side, side, "tt") >= 1.1 * largest
+    with pytest.raises(switch.SizingError, match="cap_cmim squares"):
+        switch.coupling_capacitors(passive, (switch.MAX_COUPLING_COUNT + 0.5) * largest)
 
 
 def test_bias_corner_ten_below_lo(sized):
@@ -139,7 +162,7 @@ def test_bias_corner_ten_below_lo(sized):
 
 def test_divider_ratio_below_one(sized):
     _, sizes = sized
-    assert all(0.85 < ratio < 0.95 for ratio in sizes.ratio.values())
+    assert all(0.8 < ratio < 0.95 for ratio in sizes.ratio.values())
 
 
 def test_gate_swing_inside_characterised_range(sized, data):

@@ -6,9 +6,9 @@ import math
 import numpy
 import pytest
 
-from lagoon import devices, ngspice, plan, switch
+from lagoon import devices, ngspice, plan, sizing, switch
 from lagoon.corners import BY_NAME
-from conftest import ROOT
+from conftest import ROOT, design_of
 
 pytestmark = pytest.mark.ngspice
 
@@ -20,9 +20,13 @@ def data():
     return devices.load_switch_data()
 
 
+@pytest.fixture(scope="module")
+def passive():
+    return devices.load_passive_data()
+
+
 def sized(data, name):
-    frequency_plan = plan.load(ROOT / "plans" / f"{name}.toml")
-    return switch.size(data, frequency_plan)
+    return design_of(name).switch
 
 
 def device_line(sizes, drain, gate):
@@ -138,10 +142,10 @@ wrdata capacitance.txt capacitance
 
 
 # ==============================================================================
-# R_eff in a transient, with the coupling divider simulated
+# R_eff and the divider in a transient from the 50 ohm LO source
 # ==============================================================================
 @pytest.mark.parametrize("name", ["a", "b"])
-def test_effective_resistance_in_transient(data, name, tmp_path):
+def test_divider_and_effective_resistance_in_transient(data, name, tmp_path):
     sizes = sized(data, name)
     frequency_plan = plan.load(ROOT / "plans" / f"{name}.toml")
     corner = BY_NAME["tt"]
@@ -149,26 +153,35 @@ def test_effective_resistance_in_transient(data, name, tmp_path):
     lo_hz = float(frequency_plan.lo_hz)
     period = 1.0 / lo_hz
     side, length = sizes.coupling_side_um, sizes.bias_length_um
-    deck = f"""* R_eff of the plan {name} switch under its LO drive
+    branches = "\n".join(f"""xcc{index} pin gate{index} cap_cmim w={side}u l={side}u m={sizes.coupling_count}
+xrb{index} gate{index} vg 0 rppd w={switch.BIAS_WIDTH_UM}u l={length}u b=0 m=1
+vds{index} drain{index} 0 dc {VDS}
+{device_line(sizes, f"drain{index}", f"gate{index}").replace("xsw", f"xsw{index}")}""" for index in (1, 2))
+    deck = f"""* divider and R_eff of the plan {name} switch under its LO drive
 .lib cornerMOSlv.lib {corner.mos}
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .temp {corner.temp}
 .option reltol=1e-5
-vlo lo 0 dc 0 sin(0 {vdd / 2} {lo_hz})
+vlo source 0 dc 0 sin(0 {vdd / 2} {lo_hz})
+rlo source pin {switch.LO_SOURCE_OHM}
 vbias vg 0 dc {switch.VG_FRACTION * vdd}
-xcc lo gate cap_cmim w={side}u l={side}u m=1
-xrb gate vg 0 rppd w=0.5u l={length}u b=0 m=1
-vds drain 0 dc {VDS}
-{device_line(sizes, "drain", "gate")}
+{branches}
 .control
 tran {period / 400:.4e} {30 * period:.4e} {20 * period:.4e} {period / 400:.4e}
 linearize
-wrdata drain.txt -i(vds)
+wrdata drain.txt -i(vds1) v(gate1)
 .endc
 .end
 """
     table = ngspice.run(deck, ["drain.txt"], tmp_path)["drain.txt"]
-    simulated = VDS / table[:, 1].mean()
-    print(f"plan {name} tt transient: R_eff predicted {sizes.r_eff_ohm['tt']:.2f} ohm, simulated {simulated:.2f} ohm")
+    time, current, gate = table[:, 0], table[:, 1], table[:, 3]
+    keep = time < time[0] + 10 * period - period / 800
+    time, current, gate = time[keep], current[keep], gate[keep]
+    phasor = 2.0 * numpy.mean(gate * numpy.exp(-2j * math.pi * lo_hz * time))
+    ratio = abs(phasor) / (vdd / 2.0)
+    simulated = VDS / current.mean()
+    print(f"plan {name} tt transient: divider predicted {sizes.ratio['tt']:.4f}, simulated {ratio:.4f}; "
+          f"R_eff predicted {sizes.r_eff_ohm['tt']:.2f} ohm, simulated {simulated:.2f} ohm")
+    assert ratio == pytest.approx(sizes.ratio["tt"], rel=0.02)
     assert simulated == pytest.approx(sizes.r_eff_ohm["tt"], rel=0.05)

@@ -1,3 +1,3 @@
-rf_ghz        = 2.51999
+rf_ghz        = 2.54999
 lo_ghz        = 2.5
 reference_mhz = 50

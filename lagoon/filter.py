@@ -1,0 +1,280 @@
+# ------------------------------------------------------------------------------
+# filter.py    Polyphase filter sizing, mismatch and fault predictions
+# ------------------------------------------------------------------------------
+import math
+from dataclasses import dataclass, field
+
+import numpy
+import scipy.optimize
+
+from . import polyphase
+from .corners import CORNERS
+
+# ==============================================================================
+# Design rules and conditions
+# ==============================================================================
+RF_SOURCE_OHM       = 100.0
+IF_LOAD_F           = 50e-15
+PARASITIC_F         = 5e-15
+SOURCE_OVER_R1      = 0.1
+GAIN_LOSS_DB        = 2.0
+MISMATCH_TARGET_DB  = 43.0
+MISMATCH_SAMPLES    = 40
+MISMATCH_SEED       = 20260
+FAULT_FACTOR        = 1.3
+EQUAL_MINIMUM_DB    = 0.1
+SPREAD_POINTS       = 121
+STAGGER_GRID        = numpy.arange(-0.4, 0.4001, 0.025)
+WIDTH_MIN_UM        = 0.5
+WIDTH_MAX_UM        = 4.0
+WIDTH_STEP_UM       = 0.1
+CAPACITANCE_MIN_F   = 10e-15
+CAPACITANCE_MAX_F   = 2e-12
+
+ORDERS = ("low_first", "high_first")
+
+
+class FilterError(Exception):
+    pass
+
+
+def worst(values, largest=True):
+    """Name and value of the largest (or least) entry."""
+    if not values:
+        raise FilterError("nothing to pick a worst case from")
+    pick = max if largest else min
+    name = pick(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+# ==============================================================================
+# Corner spread
+# ==============================================================================
+@dataclass(frozen=True)
+class Geometry:
+    width_um: float
+    r1_length_um: float
+    r2_length_um: float
+    cap_side_um: float
+
+
+def corner_factors(passive, geometry):
+    """Resistance and capacitance of each stage at each corner over its tt value."""
+    factors = {}
+    for corner in CORNERS:
+        name = corner.name
+        capacitance = (passive.cmim_capacitance(geometry.cap_side_um, geometry.cap_side_um, name)
+                       / passive.cmim_capacitance(geometry.cap_side_um, geometry.cap_side_um, "tt"))
+        resistances = [passive.rppd_resistance(geometry.width_um, length, name)
+                       / passive.rppd_resistance(geometry.width_um, length, "tt")
+                       for length in (geometry.r1_length_um, geometry.r2_length_um)]
+        factors[name] = (resistances[0], resistances[1], capacitance)
+    return factors
+
+
+def spread_range(factors):
+    products = [r * c for r1, r2, c in factors.values() for r in (r1, r2)]
+    return min(products), max(products)
+
+
+# ==============================================================================
+# Stagger: pole positions that keep the least rejection over the spread largest
+# ==============================================================================
+def least_rejection(ratios_1, ratios_2, factors):
+    """Least image rejection of the ideal filter over the RC spread and at each corner.
+
+    ratios are the stage pole frequencies over the IF, in arrays of one shape."""
+    ratios_1 = numpy.asarray(ratios_1, dtype=float)[..., None]
+    ratios_2 = numpy.asarray(ratios_2, dtype=float)[..., None]
+    low, high = spread_range(factors)
+    scales = numpy.geomspace(low, high, SPREAD_POINTS)
+    stage_1 = numpy.concatenate([scales, [r1 * c for r1, _, c in factors.values()]])
+    stage_2 = numpy.concatenate([scales, [r2 * c for _, r2, c in factors.values()]])
+    r1 = stage_1 / (2.0 * math.pi * ratios_1)
+    r2 = stage_2 / (2.0 * math.pi * ratios_2)
+    rejection = polyphase.symmetric_rejection_db(1.0, r1, 1.0, r2, 1.0)
+    return rejection.min(axis=-1)
+
+
+def stagger(factors, order):
+    """Pole ratios (stage 1, stage 2) over the IF for one pole order."""
+    if order not in ORDERS:
+        raise FilterError(f"unknown pole order {order}")
+    grid_1, grid_2 = numpy.meshgrid(numpy.exp(STAGGER_GRID), numpy.exp(STAGGER_GRID), indexing="ij")
+    least = least_rejection(grid_1, grid_2, factors)
+    allowed = grid_1 < grid_2 if order == "low_first" else grid_1 > grid_2
+    least = numpy.where(allowed, least, -numpy.inf)
+    start = numpy.unravel_index(numpy.argmax(least), least.shape)
+    start = [math.log(grid_1[start]), math.log(grid_2[start])]
+
+    def cost(point):
+        first, second = numpy.exp(point)
+        if (first < second) != (order == "low_first"):
+            return 1e3
+        return -float(least_rejection(first, second, factors))
+
+    result = scipy.optimize.minimize(cost, start, method="Nelder-Mead",
+                                     options={"xatol": 1e-5, "fatol": 1e-6, "maxiter": 2000})
+    first, second = numpy.exp(result.x)
+    return float(first), float(second), -float(result.fun)
+
+
+# ==============================================================================
+# Capacitor: the smallest within the gain loss limit of an ideal source
+# ==============================================================================
+def gain_loss_db(if_hz, ratio_1, ratio_2, capacitance, factors, source=None):
+    """Loss at the IF against an ideal-source unloaded filter, at each corner."""
+    r1 = 1.0 / (2.0 * math.pi * if_hz * ratio_1 * capacitance)
+    r2 = 1.0 / (2.0 * math.pi * if_hz * ratio_2 * capacitance)
+    losses = {}
+    for name, (k1, k2, kc) in factors.items():
+        here_source = SOURCE_OVER_R1 * r1 if source is None else source[name]
+        ideal = polyphase.symmetric_gain(if_hz, polyphase.WANTED, r1 * k1, capacitance * kc,
+                                         r2 * k2, capacitance * kc, 1e-9, 0.0, 0.0)
+        loaded = polyphase.symmetric_gain(if_hz, polyphase.WANTED, r1 * k1, capacitance * kc,
+                                          r2 * k2, capacitance * kc, here_source, PARASITIC_F, IF_LOAD_F)
+        losses[name] = float(20.0 * numpy.log10(abs(ideal) / abs(loaded)))
+    return losses
+
+
+def smallest_capacitance(if_hz, ratio_1, ratio_2, factors):
+    def excess(capacitance):
+        return worst(gain_loss_db(if_hz, ratio_1, ratio_2, capacitance, factors))[1] - GAIN_LOSS_DB
+
+    if excess(CAPACITANCE_MAX_F) > 0:
+        raise FilterError(f"no capacitor up to {CAPACITANCE_MAX_F * 1e12:g} pF keeps the loss within "
+                          f"{GAIN_LOSS_DB:g} dB")
+    if excess(CAPACITANCE_MIN_F) <= 0:
+        return CAPACITANCE_MIN_F
+    return scipy.optimize.brentq(excess, CAPACITANCE_MIN_F, CAPACITANCE_MAX_F, xtol=1e-19)
+
+
+# ==============================================================================
+# Element values of one realisation
+# ==============================================================================
+def element_values(sizes, corner="tt", passive=None, source=None, resistor_scale=None,
+                   capacitor_scale=None):
+    """Network values at a corner, with optional per-element factors (8 resistors, 8 capacitors)."""
+    passive = passive or sizes.passive
+    geometry = sizes.geometry
+    r1 = passive.rppd_resistance(geometry.width_um, geometry.r1_length_um, corner)
+    r2 = passive.rppd_resistance(geometry.width_um, geometry.r2_length_um, corner)
+    capacitance = passive.cmim_capacitance(geometry.cap_side_um, geometry.cap_side_um, corner)
+    resistors = numpy.array([r1] * 4 + [r2] * 4)
+    capacitors = numpy.full(8, capacitance)
+    if resistor_scale is not None:
+        resistors = resistors * numpy.asarray(resistor_scale)
+    if capacitor_scale is not None:
+        capacitors = capacitors * numpy.asarray(capacitor_scale)
+    if source is None:
+        source = sizes.source_ohm[corner]
+    return polyphase.network(resistors[:4], capacitors[:4], resistors[4:], capacitors[4:],
+                             source, PARASITIC_F, IF_LOAD_F)
+
+
+# ==============================================================================
+# Sizes
+# ==============================================================================
+@dataclass
+class FilterSizes:
+    order: str
+    ratio_1: float
+    ratio_2: float
+    least_ideal_db: float
+    capacitance_f: float
+    r1_ohm: float
+    r2_ohm: float
+    geometry: Geometry
+    passive: object = field(repr=False)
+    if_hz: float = 0.0
+    source_ohm: dict = field(default_factory=dict)
+    factors: dict = field(default_factory=dict)
+
+    @property
+    def pole_1_hz(self):
+        return self.if_hz * self.ratio_1
+
+    @property
+    def pole_2_hz(self):
+        return self.if_hz * self.ratio_2
+
+
+def design(passive, if_hz, order, geometry=None):
+    """Poles, capacitor and resistances for one pole order, before the resistor width is set."""
+    if geometry is None:
+        capacitance = 230e-15
+        side = passive.cmim_square_side(capacitance)
+        r = 1.0 / (2.0 * math.pi * if_hz * capacitance)
+        length = passive.rppd_length(r, 1.0)
+        geometry = Geometry(1.0, length, length, side)
+    factors = corner_factors(passive, geometry)
+    ratio_1, ratio_2, least = stagger(factors, order)
+    capacitance = smallest_capacitance(if_hz, ratio_1, ratio_2, factors)
+    side = passive.cmim_square_side(capacitance)
+    capacitance = passive.cmim_capacitance(side, side, "tt")
+    r1 = 1.0 / (2.0 * math.pi * if_hz * ratio_1 * capacitance)
+    r2 = 1.0 / (2.0 * math.pi * if_hz * ratio_2 * capacitance)
+    return ratio_1, ratio_2, least, capacitance, side, r1, r2, factors
+
+
+def with_width(passive, width, side, r1, r2):
+    return Geometry(width, passive.rppd_length(r1, width), passive.rppd_length(r2, width), side)
+
+
+# ==============================================================================
+# Mismatch samples
+# ==============================================================================
+def normal_draws(count=MISMATCH_SAMPLES, seed=MISMATCH_SEED):
+    """Standard normal draws: 8 resistors, 8 capacitors, 8 switch thresholds per sample."""
+    generator = numpy.random.default_rng(seed)
+    return generator.standard_normal((count, 24))
+
+
+def mismatch_rejections(sizes, switch_source, draws, corner="tt", resistor_fault=None):
+    """Image rejection of each mismatch sample at the IF.
+
+    switch_source(threshold_shifts) gives the source resistance of the four phases for the
+    threshold shifts of the eight switches (I mixer first)."""
+    geometry = sizes.geometry
+    passive = sizes.passive
+    sigma_r = [passive.rppd_sigma(geometry.width_um, geometry.r1_length_um)] * 4 + \
+              [passive.rppd_sigma(geometry.width_um, geometry.r2_length_um)] * 4
+    sigma_c = passive.cmim_sigma(geometry.cap_side_um, geometry.cap_side_um)
+    results = []
+    for draw in draws:
+        resistor_scale = 1.0 + numpy.asarray(sigma_r) * draw[:8]
+        if resistor_fault is not None:
+            resistor_scale = resistor_scale * resistor_fault
+        capacitor_scale = 1.0 + sigma_c * draw[8:16]
+        source = switch_source(draw[16:24])
+        values = element_values(sizes, corner, source=source, resistor_scale=resistor_scale,
+                                capacitor_scale=capacitor_scale)
+        results.append(polyphase.image_rejection_db(values, sizes.if_hz))
+    return numpy.array(results)
+
+
+# ==============================================================================
+# Faults: one resistor 30 % high, heads included
+# ==============================================================================
+def fault_scale(index):
+    scale = numpy.ones(8)
+    scale[index] = FAULT_FACTOR
+    return scale
+
+
+def faulted_rejections(sizes):
+    """Image rejection with each resistor in turn 30 % high, at every corner."""
+    table = {}
+    for index, name in enumerate(polyphase.RESISTORS):
+        table[name] = {}
+        for corner in CORNERS:
+            values = element_values(sizes, corner.name, resistor_scale=fault_scale(index))
+            table[name][corner.name] = polyphase.image_rejection_db(values, sizes.if_hz)
+    return table
+
+
+def worst_fault(table):
+    """Resistor and corner with the least faulted image rejection."""
+    flat = {(resistor, corner): value for resistor, row in table.items() for corner, value in row.items()}
+    (resistor, corner), value = worst(flat, largest=False)
+    return resistor, corner, value

@@ -1,0 +1,221 @@
+# ------------------------------------------------------------------------------
+# sizing.py    Whole-downconverter sizing for one frequency plan
+# ------------------------------------------------------------------------------
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy
+
+from . import filter as polyfilter
+from . import polyphase, switch
+from .corners import BY_NAME, CORNERS
+
+RETURN_OVER_SOURCE = 20.0
+RETURN_WIDTH_UM    = 0.5
+GEOMETRY_PASSES    = 4
+
+# Footprints add a guard ring or keep-out to each drawn device, and the block
+# estimate multiplies their sum by a routing factor taken from the drawn cells.
+CMIM_KEEPOUT_UM    = 1.2
+RPPD_FRAME_UM      = (1.48, 2.34)
+SWITCH_FRAME_UM    = (1.08, 1.54)
+ROUTING_FACTOR     = 2.5
+BOX_SIDE_UM        = 150.0
+
+
+class DesignError(Exception):
+    pass
+
+
+@dataclass
+class Design:
+    plan: object
+    switch: object
+    filter: object
+    width_rejections: dict
+    mismatch_db: numpy.ndarray
+    faults: dict
+    orders: dict = field(default_factory=dict)
+    return_length_um: float = 0.0
+    return_ohm: dict = field(default_factory=dict)
+    dummy_side_um: float = 0.0
+
+    @property
+    def swapped(self):
+        return self.plan.lo_side == "high"
+
+
+# ==============================================================================
+# Resistor width from the mismatch samples
+# ==============================================================================
+def switch_sources(data, switch_sizes, corner, swapped):
+    def sources(shifts_sigma, sigma):
+        return switch.phase_sources(data, switch_sizes, BY_NAME[corner], numpy.asarray(shifts_sigma) * sigma,
+                                    swapped)
+    return sources
+
+
+def mismatch_run(data, passive, filter_sizes, switch_sizes, swapped, draws, resistor_fault=None,
+                 corner="tt"):
+    sigma = passive.vt_sigma(switch_sizes.width_um, switch_sizes.length_um)
+    sources = switch_sources(data, switch_sizes, corner, swapped)
+    return polyfilter.mismatch_rejections(filter_sizes, lambda shifts: sources(shifts, sigma), draws,
+                                          corner, resistor_fault)
+
+
+def resistor_width(data, passive, filter_sizes, switch_sizes, swapped, draws):
+    """Narrowest width on the grid whose worst of the samples meets the mismatch target."""
+    tried = {}
+    width = polyfilter.WIDTH_MIN_UM
+    while width <= polyfilter.WIDTH_MAX_UM + 1e-9:
+        geometry = polyfilter.with_width(passive, round(width, 3), filter_sizes.geometry.cap_side_um,
+                                         filter_sizes.r1_ohm, filter_sizes.r2_ohm)
+        trial = replace(filter_sizes, geometry=geometry)
+        worst_db = float(mismatch_run(data, passive, trial, switch_sizes, swapped, draws).min())
+        tried[round(width, 3)] = worst_db
+        if worst_db >= polyfilter.MISMATCH_TARGET_DB:
+            return geometry, tried
+        width += polyfilter.WIDTH_STEP_UM
+    raise DesignError(f"no rppd width up to {polyfilter.WIDTH_MAX_UM:g} um gives a worst of "
+                      f"{len(draws)} samples of {polyfilter.MISMATCH_TARGET_DB:g} dB "
+                      f"(best {max(tried.values()):.1f} dB)")
+
+
+# ==============================================================================
+# One pole order
+# ==============================================================================
+def size_order(data, passive, plan, order, draws):
+    if_hz = float(plan.if_hz)
+    swapped = plan.lo_side == "high"
+    geometry = None
+    for _ in range(GEOMETRY_PASSES):
+        ratio_1, ratio_2, least, capacitance, side, r1, r2, factors = \
+            polyfilter.design(passive, if_hz, order, geometry)
+        switch_sizes = switch.size(data, passive, plan, r1)
+        start = geometry or polyfilter.with_width(passive, polyfilter.WIDTH_MIN_UM, side, r1, r2)
+        filter_sizes = polyfilter.FilterSizes(order, ratio_1, ratio_2, least, capacitance, r1, r2,
+                                              start, passive, if_hz,
+                                              {corner.name: switch_sizes.source_at(corner.name)
+                                               for corner in CORNERS}, factors)
+        fitted, tried = resistor_width(data, passive, filter_sizes, switch_sizes, swapped, draws)
+        filter_sizes = replace(filter_sizes, geometry=fitted)
+        if fitted == geometry:
+            break
+        geometry = fitted
+    mismatch = mismatch_run(data, passive, filter_sizes, switch_sizes, swapped, draws)
+    faults = polyfilter.faulted_rejections(filter_sizes)
+    return switch_sizes, filter_sizes, tried, mismatch, faults
+
+
+def pick_order(results):
+    """Largest least rejection; among equal minima the order with the deeper worst fault."""
+    least = {order: result[1].least_ideal_db for order, result in results.items()}
+    best_order, best = polyfilter.worst(least)
+    equal = {order: polyfilter.worst_fault(results[order][4])[2]
+             for order, value in least.items() if best - value <= polyfilter.EQUAL_MINIMUM_DB}
+    if len(equal) > 1:
+        return polyfilter.worst(equal, largest=False)[0]
+    return best_order
+
+
+# ==============================================================================
+# Whole design
+# ==============================================================================
+def size(data, passive, plan):
+    draws = polyfilter.normal_draws()
+    results = {}
+    for order in polyfilter.ORDERS:
+        try:
+            results[order] = size_order(data, passive, plan, order, draws)
+        except (polyfilter.FilterError, DesignError, switch.SizingError) as error:
+            results[order] = error
+    errors = {order: result for order, result in results.items() if isinstance(result, Exception)}
+    results = {order: result for order, result in results.items() if not isinstance(result, Exception)}
+    if not results:
+        raise DesignError("; ".join(f"{order}: {error}" for order, error in errors.items()))
+    order = pick_order(results)
+    switch_sizes, filter_sizes, tried, mismatch, faults = results[order]
+
+    design = Design(plan, switch_sizes, filter_sizes, tried, mismatch, faults)
+    for other, result in results.items():
+        design.orders[other] = {
+            "least_ideal_db": result[1].least_ideal_db,
+            "worst_fault_db": polyfilter.worst_fault(result[4])[2],
+            "r1_ohm":         result[1].r1_ohm,
+        }
+    for other, error in errors.items():
+        design.orders[other] = {"error": str(error)}
+    returns(design, passive)
+    return design
+
+
+def returns(design, passive):
+    """DC returns of at least 20 times the RF source at every corner, and the dummy loads."""
+    target = RETURN_OVER_SOURCE * switch.RF_SOURCE_OHM
+    design.return_length_um = max(passive.rppd_length(target, RETURN_WIDTH_UM, corner.name)
+                                  for corner in CORNERS)
+    design.return_ohm = {corner.name: passive.rppd_resistance(RETURN_WIDTH_UM, design.return_length_um, corner.name)
+                         for corner in CORNERS}
+    design.dummy_side_um = passive.cmim_square_side(polyfilter.IF_LOAD_F)
+
+
+# ==============================================================================
+# Predictions
+# ==============================================================================
+def rejection_per_corner(design):
+    return {corner.name: polyphase.image_rejection_db(polyfilter.element_values(design.filter, corner.name),
+                                                      design.filter.if_hz)
+            for corner in CORNERS}
+
+
+def gain_loss_per_corner(design):
+    filter_sizes = design.filter
+    losses = polyfilter.gain_loss_db(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2,
+                                     filter_sizes.capacitance_f, filter_sizes.factors,
+                                     source=filter_sizes.source_ohm)
+    return losses
+
+
+def sequence_rejection(design, q_order):
+    """Image rejection with the Q outputs straight or swapped, for the plan's LO side."""
+    wanted = polyphase.WANTED if design.plan.lo_side == "low" else polyphase.IMAGE
+    if q_order == "swapped":
+        wanted = -wanted
+    values = polyfilter.element_values(design.filter, "tt")
+    gain = polyphase.sequence_gain(values, design.filter.if_hz, wanted)
+    leak = polyphase.sequence_gain(values, design.filter.if_hz, -wanted)
+    return 20.0 * math.log10(abs(gain) / abs(leak))
+
+
+def fault_at_tt(design, data, passive, resistor):
+    """Faulted figure at tt and its worst of the mismatch samples."""
+    index = polyphase.RESISTORS.index(resistor)
+    scale = polyfilter.fault_scale(index)
+    nominal = design.faults[resistor]["tt"]
+    samples = mismatch_run(data, passive, design.filter, design.switch, design.swapped,
+                           polyfilter.normal_draws(), resistor_fault=scale)
+    return nominal, float(samples.min())
+
+
+def area(design):
+    """Drawn device area with keep-outs, and the block estimate."""
+    switch_sizes, geometry = design.switch, design.filter.geometry
+    pitch = switch_sizes.length_um + 0.38
+    core = (switch_sizes.fingers - 1) * pitch + switch_sizes.length_um + 0.68
+    switches = 8 * (core + SWITCH_FRAME_UM[0]) * (switch_sizes.finger_width_um + SWITCH_FRAME_UM[1])
+
+    def cmim(side, count=1):
+        return count * (side + 2 * CMIM_KEEPOUT_UM) ** 2
+
+    def rppd(width, length, count=1):
+        return count * (width + RPPD_FRAME_UM[0]) * (length + RPPD_FRAME_UM[1])
+
+    devices = (switches
+               + cmim(switch_sizes.coupling_side_um, 8 * switch_sizes.coupling_count)
+               + rppd(switch.BIAS_WIDTH_UM, switch_sizes.bias_length_um, 8)
+               + cmim(geometry.cap_side_um, 8)
+               + rppd(geometry.width_um, geometry.r1_length_um, 4)
+               + rppd(geometry.width_um, geometry.r2_length_um, 4)
+               + rppd(RETURN_WIDTH_UM, design.return_length_um, 2)
+               + cmim(design.dummy_side_um, 2))
+    return devices, devices * ROUTING_FACTOR

@@ -1,0 +1,199 @@
+# ------------------------------------------------------------------------------
+# test_filter.py    Filter sizing, mismatch and fault predictions
+# ------------------------------------------------------------------------------
+import math
+
+import numpy
+import pytest
+
+from lagoon import devices, plan, polyphase, sizing, switch
+from lagoon import filter as polyfilter
+from conftest import design_of
+
+
+@pytest.fixture(scope="module")
+def data():
+    return devices.load_switch_data()
+
+
+@pytest.fixture(scope="module")
+def passive():
+    return devices.load_passive_data()
+
+
+@pytest.fixture(scope="module", params=["a", "b"])
+def design(request):
+    return design_of(request.param)
+
+
+# ==============================================================================
+# Stagger
+# ==============================================================================
+def test_stagger_is_equiripple(design):
+    # The optimum sits where the ends of the spread and the trough between the
+    # notches are equal; moving either pole lowers the least figure.
+    filter_sizes = design.filter
+    best = filter_sizes.least_ideal_db
+    for ratio_1, ratio_2 in ((1.01, 1.0), (0.99, 1.0), (1.0, 1.01), (1.0, 0.99)):
+        moved = polyfilter.least_rejection(filter_sizes.ratio_1 * ratio_1, filter_sizes.ratio_2 * ratio_2,
+                                           filter_sizes.factors)
+        assert moved < best
+
+
+def test_poles_straddle_the_if(design):
+    filter_sizes = design.filter
+    assert min(filter_sizes.ratio_1, filter_sizes.ratio_2) < 1.0 < max(filter_sizes.ratio_1, filter_sizes.ratio_2)
+    assert 40.0 < filter_sizes.least_ideal_db < 50.0
+
+
+def test_spread_comes_from_the_device_data(design, passive):
+    geometry = design.filter.geometry
+    factors = polyfilter.corner_factors(passive, geometry)
+    ss = (passive.rppd_resistance(geometry.width_um, geometry.r1_length_um, "ss")
+          / passive.rppd_resistance(geometry.width_um, geometry.r1_length_um, "tt")
+          * passive.cmim_capacitance(geometry.cap_side_um, geometry.cap_side_um, "ss")
+          / passive.cmim_capacitance(geometry.cap_side_um, geometry.cap_side_um, "tt"))
+    assert factors["ss"][0] * factors["ss"][2] == pytest.approx(ss)
+    low, high = polyfilter.spread_range(factors)
+    assert 0.75 < low < 0.9 and 1.15 < high < 1.3
+
+
+def test_unknown_order_is_refused(design):
+    with pytest.raises(polyfilter.FilterError, match="unknown pole order"):
+        polyfilter.stagger(design.filter.factors, "sideways")
+
+
+# ==============================================================================
+# Capacitor rule
+# ==============================================================================
+def test_capacitor_is_the_smallest_within_the_loss(design):
+    filter_sizes = design.filter
+    smallest = polyfilter.smallest_capacitance(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2,
+                                               filter_sizes.factors)
+    losses = polyfilter.gain_loss_db(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2, smallest,
+                                     filter_sizes.factors)
+    assert max(losses.values()) == pytest.approx(polyfilter.GAIN_LOSS_DB, abs=1e-3)
+    below = polyfilter.gain_loss_db(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2, 0.98 * smallest,
+                                    filter_sizes.factors)
+    assert max(below.values()) > polyfilter.GAIN_LOSS_DB
+    assert filter_sizes.capacitance_f >= smallest
+    assert 200e-15 < filter_sizes.capacitance_f < 260e-15
+
+
+def test_resistors_set_the_poles(design):
+    filter_sizes = design.filter
+    for resistance, pole in ((filter_sizes.r1_ohm, filter_sizes.pole_1_hz), (filter_sizes.r2_ohm, filter_sizes.pole_2_hz)):
+        assert 1.0 / (2.0 * math.pi * resistance * filter_sizes.capacitance_f) == pytest.approx(pole, rel=1e-9)
+
+
+def test_drawn_resistors_hold_their_values(design, passive):
+    geometry = design.filter.geometry
+    for resistance, length in ((design.filter.r1_ohm, geometry.r1_length_um),
+                               (design.filter.r2_ohm, geometry.r2_length_um)):
+        drawn = passive.rppd_resistance(geometry.width_um, length, "tt")
+        assert resistance <= drawn < resistance * 1.01
+
+
+# ==============================================================================
+# Source rule, with R1 from the filter
+# ==============================================================================
+def test_source_within_a_tenth_of_r1(design, data, passive):
+    limit = switch.SOURCE_OVER_R1 * design.filter.r1_ohm
+    assert design.switch.source_ohm <= limit
+    smaller = switch.evaluate(data, passive, design.plan, design.switch.fingers - 1, design.filter.r1_ohm)
+    assert smaller.source_ohm > limit
+
+
+# ==============================================================================
+# Mismatch
+# ==============================================================================
+def test_worst_of_forty_meets_the_target_at_the_narrowest_width(design):
+    assert design.mismatch_db.size == polyfilter.MISMATCH_SAMPLES
+    assert design.mismatch_db.min() >= polyfilter.MISMATCH_TARGET_DB
+    width = design.filter.geometry.width_um
+    narrower = round(width - polyfilter.WIDTH_STEP_UM, 3)
+    if narrower >= polyfilter.WIDTH_MIN_UM:
+        assert design.width_rejections[narrower] < polyfilter.MISMATCH_TARGET_DB
+
+
+def test_mismatch_draws_are_repeatable():
+    assert numpy.array_equal(polyfilter.normal_draws(), polyfilter.normal_draws())
+
+
+def test_mismatch_lowers_the_rejection(design):
+    nominal = sizing.rejection_per_corner(design)["tt"]
+    assert numpy.median(design.mismatch_db) < nominal
+
+
+# ==============================================================================
+# Faults
+# ==============================================================================
+def test_named_fault_is_a_decibel_below_the_limit(design):
+    resistor, corner, value = polyfilter.worst_fault(design.faults)
+    print(f"plan {design.plan.name}: {resistor} 30 % high at {corner} leaves {value:.2f} dB")
+    assert value <= 29.0
+
+
+def test_fault_raises_the_whole_resistance():
+    scale = polyfilter.fault_scale(5)
+    assert scale[5] == pytest.approx(1.3)
+    assert numpy.count_nonzero(scale != 1.0) == 1
+
+
+@pytest.mark.xfail(reason="listed miss miss:sizing:fault_tt in signoff/pending", strict=True)
+def test_tt_fault_is_a_decibel_below_the_limit(design, data, passive):
+    # The fault is planted on the resistor named over all corners; at tt the
+    # deepest resistor and its worst of 40 both stay within 1 dB of the limit.
+    deepest = min(row["tt"] for row in design.faults.values())
+    resistor = polyfilter.worst_fault(design.faults)[0]
+    nominal, worst_of_samples = sizing.fault_at_tt(design, data, passive, resistor)
+    print(f"plan {design.plan.name}: deepest tt fault {deepest:.2f} dB, {resistor} at tt {nominal:.2f} dB, "
+          f"worst of 40 {worst_of_samples:.2f} dB")
+    assert max(deepest, worst_of_samples) <= 29.0
+
+
+# ==============================================================================
+# Sense of rotation
+# ==============================================================================
+def test_rejection_exceeds_forty_for_both_lo_sides(design):
+    stated = "swapped" if design.plan.lo_side == "high" else "straight"
+    other = "straight" if stated == "swapped" else "swapped"
+    assert sizing.sequence_rejection(design, stated) > 40.0
+    assert sizing.sequence_rejection(design, other) < -40.0
+
+
+# ==============================================================================
+# Picks of a worst, least or greatest, in both orders
+# ==============================================================================
+@pytest.mark.parametrize("table, expected", [
+    ({"R1_0": {"tt": 30.0, "ss": 28.0}, "R2_0": {"tt": 29.0, "ss": 40.0}}, ("R1_0", "ss", 28.0)),
+    ({"R1_0": {"tt": 30.0, "ss": 29.5}, "R2_0": {"tt": 29.0, "ss": 40.0}}, ("R2_0", "tt", 29.0)),
+])
+def test_worst_fault_in_both_orders(table, expected):
+    assert polyfilter.worst_fault(table) == expected
+
+
+@pytest.mark.parametrize("least, faults, expected", [
+    ({"low_first": 45.0, "high_first": 45.05}, {"low_first": 29.0, "high_first": 28.5}, "high_first"),
+    ({"low_first": 45.05, "high_first": 45.0}, {"low_first": 28.5, "high_first": 29.0}, "low_first"),
+    ({"low_first": 45.5, "high_first": 45.0}, {"low_first": 29.0, "high_first": 28.5}, "low_first"),
+    ({"low_first": 45.0, "high_first": 45.5}, {"low_first": 28.5, "high_first": 29.0}, "high_first"),
+])
+def test_pole_order_pick(least, faults, expected):
+    class Result:
+        def __init__(self, value):
+            self.least_ideal_db = value
+
+    results = {order: (None, Result(least[order]), None, None,
+                       {"R1_0": {"tt": faults[order]}}) for order in least}
+    assert sizing.pick_order(results) == expected
+
+
+@pytest.mark.parametrize("values, name", [({"tt": 1.0, "ss": 2.0}, "tt"), ({"tt": 2.0, "ss": 1.0}, "ss")])
+def test_least_pick(values, name):
+    assert polyfilter.worst(values, largest=False)[0] == name
+
+
+def test_pick_of_nothing():
+    with pytest.raises(polyfilter.FilterError):
+        polyfilter.worst({})
