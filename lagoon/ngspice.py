@@ -48,8 +48,47 @@ def run(deck, outputs, folder=None, timeout=600):
         path = work / name
         if not path.is_file():
             raise SimulationError(f"ngspice wrote no {name} in {work}")
+        if name.endswith(".raw"):
+            tables[name] = read_raw(path)
+            continue
         table = numpy.loadtxt(path, ndmin=2)
         if table.size == 0 or not numpy.all(numpy.isfinite(table)):
             raise SimulationError(f"{name} in {work} is empty or not finite")
         tables[name] = table
     return tables
+
+
+# ==============================================================================
+# ASCII raw files
+# ==============================================================================
+def read_raw(path):
+    """Vectors of an ASCII raw file (set filetype=ascii; write NAME.raw) by name."""
+    lines = Path(path).read_text().splitlines()
+    header = {}
+    names = []
+    for index, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            count = int(header["No. Variables"])
+            names = [lines[index + 1 + number].split()[1] for number in range(count)]
+        elif line.startswith("Values:"):
+            tokens = " ".join(lines[index + 1:]).split()
+            break
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            header[key.strip()] = value.strip()
+    else:
+        raise SimulationError(f"{path} holds no values")
+
+    points = int(header["No. Points"])
+    complex_values = "complex" in header.get("Flags", "")
+    if not names or len(tokens) != points * (len(names) + 1):
+        raise SimulationError(f"{path} is not a complete raw file")
+    rows = numpy.array(tokens, dtype=object).reshape(points, len(names) + 1)[:, 1:]
+    if complex_values:
+        parse = numpy.vectorize(lambda token: complex(*map(float, token.split(","))), otypes=[complex])
+    else:
+        parse = numpy.vectorize(float, otypes=[float])
+    values = parse(rows)
+    if not numpy.all(numpy.isfinite(values)):
+        raise SimulationError(f"{path} holds values that are not finite")
+    return {name: values[:, column] for column, name in enumerate(names)}
