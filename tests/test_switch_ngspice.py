@@ -88,6 +88,23 @@ wrdata capacitance.txt capacitance
 # ==============================================================================
 # Device data comes from its generator
 # ==============================================================================
+def differences(fresh, committed, where=""):
+    """Places where two data trees differ, numbers compared to 0.1 %."""
+    if isinstance(committed, dict):
+        if not isinstance(fresh, dict) or set(fresh) != set(committed):
+            return [f"{where}: keys differ"]
+        return [line for key in committed for line in differences(fresh[key], committed[key], f"{where}.{key}")]
+    if isinstance(committed, list):
+        if not isinstance(fresh, list) or len(fresh) != len(committed):
+            return [f"{where}: lengths differ"]
+        return [line for index, (new, old) in enumerate(zip(fresh, committed))
+                for line in differences(new, old, f"{where}[{index}]")]
+    if isinstance(committed, float) and not isinstance(fresh, bool) and isinstance(fresh, (int, float)):
+        close = math.isclose(fresh, committed, rel_tol=1e-3, abs_tol=1e-12)
+        return [] if close else [f"{where}: {fresh} != {committed}"]
+    return [] if fresh == committed else [f"{where}: {fresh!r} != {committed!r}"]
+
+
 def test_characterise_reproduces_committed_data(tmp_path):
     from lagoon import characterise
     fresh = characterise.characterise(tmp_path / "sg13g2.json", tmp_path / "work")
@@ -97,6 +114,8 @@ def test_characterise_reproduces_committed_data(tmp_path):
     for name, corner in committed["corners"].items():
         for key in ("conductance_s_per_um", "gate_capacitance_f_per_um"):
             assert numpy.allclose(fresh["corners"][name][key], corner[key], rtol=1e-3, atol=1e-12)
+    for section in ("rppd", "cap_cmim", "mismatch"):
+        assert differences(json.loads(json.dumps(fresh[section])), committed[section], section) == []
 
 
 def test_unknown_kit_is_refused():
