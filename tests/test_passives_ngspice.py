@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_passives_ngspice.py    rppd and cap_cmim data against ngspice
+# test_passives_ngspice.py    Passive and mismatch data against ngspice
 # ------------------------------------------------------------------------------
 import math
 
@@ -99,3 +99,36 @@ def test_rppd_sigma_fit_against_fresh_samples(data, tmp_path):
     print(f"rppd {SIGMA_WIDTH:g} x {SIGMA_LENGTH:g} um: sigma(R) fit {100 * predicted:.3f} %, "
           f"{SIGMA_SAMPLES} samples {100 * sample:.3f} %")
     assert sample == pytest.approx(predicted, rel=allowed)
+
+
+# ==============================================================================
+# cap_cmim and switch threshold fits against fresh samples
+# ==============================================================================
+def test_cmim_sigma_fit_against_fresh_samples(data, tmp_path):
+    samples, side = 1000, 12.0
+    geometries = [(side, side)] * samples
+    capacitance = characterise.cmim_capacitances("cap_typ_mismatch", BY_NAME["tt"].temp, geometries, tmp_path,
+                                                 seed=4343)
+    sample = capacitance.std(ddof=1) / capacitance.mean()
+    allowed = 3.0 / math.sqrt(2.0 * (samples - 1))
+    print(f"cap_cmim {side:g} um square: sigma(C) fit {100 * data.cmim_sigma(side, side):.4f} %, "
+          f"{samples} samples {100 * sample:.4f} %")
+    assert sample == pytest.approx(data.cmim_sigma(side, side), rel=allowed)
+
+
+def test_switch_vt_sigma_fit_against_fresh_samples(data, tmp_path):
+    # plan a's switch: 56 um in 14 fingers at minimum length, 500 samples
+    samples, width, length = 500, 56.0, 0.13
+    device = (width, length, characterise.fingers(width))
+    nominal_deck = characterise.threshold_deck("nominal", "mos_tt", [device], 0.0, 1.0, 0.002)
+    (typical,) = characterise.thresholds(characterise.run_raw(nominal_deck, tmp_path / "nominal"), [device])
+
+    deck = characterise.threshold_deck("switch mismatch", "mos_tt_mismatch", [device] * samples,
+                                       typical - characterise.VT_SPAN_V, typical + characterise.VT_SPAN_V,
+                                       characterise.VT_STEP_V, seed=4444)
+    values = characterise.thresholds(characterise.run_raw(deck, tmp_path / "samples"), [device] * samples)
+    sample = values.std(ddof=1)
+    allowed = 3.0 / math.sqrt(2.0 * (samples - 1))
+    print(f"sg13_lv_nmos {width:g} / {length:g} um: sigma(Vt) fit {1e3 * data.vt_sigma(width, length):.3f} mV, "
+          f"{samples} samples {1e3 * sample:.3f} mV")
+    assert sample == pytest.approx(data.vt_sigma(width, length), rel=allowed)

@@ -41,7 +41,7 @@ Each step reads the plan's sizes from `build/PLAN/sizes.*`, which `lagoon size` 
 | signoff | `signoff run` on signoff/downconverter.toml and signoff/pll.toml | build/signoff/NAME/report.json |
 | test | pytest | |
 
-`lagoon characterise` writes the switch device data in `lagoon/data/sg13g2.json` from ngspice. That file is generated and committed, and sizing reads it without running a simulator.
+`lagoon characterise` writes the device data in `lagoon/data/sg13g2.json` from ngspice: the switch conductance and gate capacitance, rppd and cap_cmim values at each corner, and the mismatch of rppd, cap_cmim and the sg13_lv_nmos threshold from the kit's mismatch libraries with fixed seeds. The run takes about 25 s on one core. That file is generated and committed, and sizing reads it without running a simulator.
 
 ## 4. Open items
 
