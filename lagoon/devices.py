@@ -11,52 +11,14 @@ import numpy
 DATA = Path(__file__).parent / "data" / "sg13g2.json"
 
 # ==============================================================================
-# Passive device constants of the kit models
+# Drawing limits of the kit's cap_cmim generator
 # ==============================================================================
-CMIM_AREA_F_PER_UM2  = 1.5e-15
-CMIM_PERIM_F_PER_UM  = 0.04e-15
 CMIM_SIDE_MIN_UM     = 2.0
 CMIM_SIDE_MAX_UM     = 30.0
-CMIM_SCALE           = {"tt": 1.0, "ss": 1.1, "ff": 0.9}
-
-RPPD_SHEET_OHM       = 260.0
-RPPD_HEAD_OHM_UM     = 70.0
-RPPD_WIDTH_BIAS_UM   = 0.006
-RPPD_WIDTH_MIN_UM    = 0.5
-RPPD_LENGTH_MIN_UM   = 0.5
 
 
 class DeviceDataError(Exception):
     pass
-
-
-def cmim_capacitance(width_um, length_um):
-    return (CMIM_AREA_F_PER_UM2 * width_um * length_um
-            + CMIM_PERIM_F_PER_UM * 2.0 * (width_um + length_um))
-
-
-def cmim_square_side(capacitance_f, step_um=0.1):
-    """Smallest square cap_cmim, on a step grid, holding at least the capacitance."""
-    steps = math.floor(math.sqrt(capacitance_f / CMIM_AREA_F_PER_UM2) / step_um)
-    while cmim_capacitance(steps * step_um, steps * step_um) < capacitance_f * (1 - 1e-9):
-        steps += 1
-    side = max(CMIM_SIDE_MIN_UM, round(steps * step_um, 3))
-    if side > CMIM_SIDE_MAX_UM:
-        raise DeviceDataError(f"a cap_cmim of {capacitance_f * 1e15:.0f} fF needs a side of "
-                              f"{side:.1f} um, over the {CMIM_SIDE_MAX_UM:.0f} um limit")
-    return side
-
-
-def rppd_resistance(width_um, length_um):
-    """Straight rppd with bar 0: two heads and the body, as the kit symbol computes it."""
-    return RPPD_HEAD_OHM_UM / width_um + RPPD_SHEET_OHM * length_um / (width_um + RPPD_WIDTH_BIAS_UM)
-
-
-def rppd_length(resistance_ohm, width_um, step_um=0.1):
-    body = resistance_ohm - RPPD_HEAD_OHM_UM / width_um
-    length = body * (width_um + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET_OHM
-    length = math.ceil(length / step_um - 1e-6) * step_um
-    return round(max(RPPD_LENGTH_MIN_UM, length), 3)
 
 
 # ==============================================================================

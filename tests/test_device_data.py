@@ -130,8 +130,10 @@ def test_rppd_length_stops_at_the_kit_minimum(data):
 
 
 def test_rppd_length_past_the_characterised_range(data):
-    with pytest.raises(devices.DeviceDataError, match="longer than the characterised 60 um"):
-        data.rppd_length(50000.0, 4.0)
+    longest = data.rppd_length_range[1]
+    assert data.rppd_length(data.rppd_resistance(4.0, longest, "tt"), 4.0) == pytest.approx(longest)
+    with pytest.raises(devices.DeviceDataError, match=f"longer than the characterised {longest:g} um"):
+        data.rppd_length(data.rppd_resistance(4.0, longest, "tt") * 1.001, 4.0)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

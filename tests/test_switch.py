@@ -78,31 +78,6 @@ def test_bias_corner():
     assert switch.bias_corner_hz(1000.0, 1e-12) == pytest.approx(159.155e6, rel=1e-5)
 
 
-def test_cmim_capacitance():
-    assert devices.cmim_capacitance(20.0, 20.0) == pytest.approx(603.2e-15)
-
-
-def test_cmim_side_is_smallest_that_holds():
-    side = devices.cmim_square_side(603.2e-15)
-    assert side == pytest.approx(20.0)
-    assert devices.cmim_capacitance(side - 0.1, side - 0.1) < 603.2e-15
-    assert devices.cmim_square_side(603.3e-15) == pytest.approx(20.1)
-
-
-def test_cmim_side_over_limit():
-    with pytest.raises(devices.DeviceDataError, match="over the 30 um limit"):
-        devices.cmim_square_side(devices.cmim_capacitance(30.05, 30.05))
-
-
-def test_rppd_resistance():
-    assert devices.rppd_resistance(0.5, 2.0) == pytest.approx(140.0 + 260.0 * 2.0 / 0.506)
-
-
-def test_rppd_length_round_trip():
-    assert devices.rppd_length(1167.66, 0.5) == pytest.approx(2.0)
-    assert devices.rppd_length(1167.68, 0.5) == pytest.approx(2.1)
-
-
 # ==============================================================================
 # Worst-case picks, in both orders
 # ==============================================================================
