@@ -26,6 +26,10 @@ VGS_STEP_V    = 0.01
 RAMP_V_PER_S  = 1.0e6
 RAMP_MARGIN_V = 0.2
 
+# Fingers share their diffusions, which takes charge off each inner gate edge,
+# so the gate charge is also taken on a multi-finger device.
+SHARED_FINGERS = 8
+
 GENERATED_BY = "lagoon characterise; generated file, run the command again instead of editing"
 
 
@@ -46,12 +50,16 @@ xsw  drain gate 0 0 {DEVICE} w={FINGER_UM}u l={LENGTH_UM}u ng=1 m=1
 * gate charge under a slow ramp, drain, source and body grounded
 vramp ramp 0 pwl(0 {ramp_start} {ramp_time:.6e} {ramp_stop})
 xcg   0 ramp 0 0 {DEVICE} w={FINGER_UM}u l={LENGTH_UM}u ng=1 m=1
+vmany many 0 pwl(0 {ramp_start} {ramp_time:.6e} {ramp_stop})
+xmany 0 many 0 0 {DEVICE} w={SHARED_FINGERS * FINGER_UM}u l={LENGTH_UM}u ng={SHARED_FINGERS} m=1
 
 .control
 dc vgs {VGS_START_V} {VGS_STOP_V} {VGS_STEP_V}
 wrdata conductance.txt -i(vds)
 tran 2n {ramp_time:.6e} 0 2n
-wrdata capacitance.txt -i(vramp)
+let single = -i(vramp)
+let many = -i(vmany)
+wrdata capacitance.txt single many
 .endc
 .end
 """
@@ -73,10 +81,11 @@ def measure(corner, folder):
 
     ramp = tables["capacitance.txt"]
     ramp_vgs = VGS_START_V - RAMP_MARGIN_V + ramp[:, 0] * RAMP_V_PER_S
-    capacitance_per_um = ramp[:, 1] / RAMP_V_PER_S / FINGER_UM
-    capacitance_per_um = numpy.interp(vgs, ramp_vgs, capacitance_per_um)
+    capacitance_per_um = numpy.interp(vgs, ramp_vgs, ramp[:, 1] / RAMP_V_PER_S / FINGER_UM)
+    shared_per_um = numpy.interp(vgs, ramp_vgs, ramp[:, 3] / RAMP_V_PER_S / (SHARED_FINGERS * FINGER_UM))
 
-    if numpy.any(conductance_per_um[-1] <= conductance_per_um[0]) or numpy.any(capacitance_per_um <= 0):
+    if (numpy.any(conductance_per_um[-1] <= conductance_per_um[0]) or numpy.any(capacitance_per_um <= 0)
+            or numpy.any(shared_per_um <= 0)):
         raise ngspice.SimulationError(f"{corner.name}: device data has the wrong sense")
 
     return {
@@ -85,6 +94,7 @@ def measure(corner, folder):
         "models":                     corner.mos,
         "conductance_s_per_um":       [float(f"{value:.5e}") for value in conductance_per_um],
         "gate_capacitance_f_per_um":  [float(f"{value:.5e}") for value in capacitance_per_um],
+        "gate_capacitance_f_per_um_shared": [float(f"{value:.5e}") for value in shared_per_um],
     }
 
 
@@ -515,6 +525,7 @@ def characterise(out, work=None):
         "finger_width_um": FINGER_UM,
         "length_um":       LENGTH_UM,
         "vds_v":           VDS_V,
+        "shared_fingers":  SHARED_FINGERS,
         "vgs_v":           [round(float(value), 4) for value in grid()],
         "corners":         {corner.name: measure(corner, work / corner.name) for corner in CORNERS},
     }

@@ -32,6 +32,8 @@ class SwitchData:
     vdd: dict
     finger_width_um: float
     length_um: float
+    shared: dict = None
+    shared_fingers: int = 1
 
     def _lookup(self, table, corner, vgs):
         vgs = numpy.asarray(vgs, dtype=float)
@@ -45,8 +47,17 @@ class SwitchData:
     def conductance_per_um(self, corner, vgs):
         return self._lookup(self.conductance, corner, vgs)
 
-    def capacitance_per_um(self, corner, vgs):
-        return self._lookup(self.capacitance, corner, vgs)
+    def capacitance_per_um(self, corner, vgs, fingers=1):
+        """Gate capacitance per um of a device of that many fingers.
+
+        Each inner diffusion shared by two fingers takes the same charge off the
+        gate, so the per-um value moves linearly in (fingers - 1) / fingers."""
+        single = self._lookup(self.capacitance, corner, vgs)
+        if fingers == 1:
+            return single
+        many = self._lookup(self.shared, corner, vgs)
+        reach = (fingers - 1) / fingers * self.shared_fingers / (self.shared_fingers - 1)
+        return single - reach * (single - many)
 
 
 def load_switch_data(path=DATA):
@@ -54,15 +65,19 @@ def load_switch_data(path=DATA):
     try:
         raw = json.loads(path.read_text())
         vgs = numpy.array(raw["vgs_v"], dtype=float)
-        conductance, capacitance, vdd = {}, {}, {}
+        conductance, capacitance, shared, vdd = {}, {}, {}, {}
         for name, corner in raw["corners"].items():
             conductance[name] = numpy.array(corner["conductance_s_per_um"], dtype=float)
             capacitance[name] = numpy.array(corner["gate_capacitance_f_per_um"], dtype=float)
+            shared[name] = numpy.array(corner["gate_capacitance_f_per_um_shared"], dtype=float)
             vdd[name] = float(corner["vdd_v"])
-            if conductance[name].shape != vgs.shape or capacitance[name].shape != vgs.shape:
+            if any(table[name].shape != vgs.shape for table in (conductance, capacitance, shared)):
                 raise DeviceDataError(f"{path}: corner {name} does not match the voltage grid")
+        shared_fingers = int(raw["shared_fingers"])
+        if shared_fingers < 2:
+            raise DeviceDataError(f"{path}: shared_fingers must be 2 or more")
         data = SwitchData(vgs, conductance, capacitance, vdd,
-                          float(raw["finger_width_um"]), float(raw["length_um"]))
+                          float(raw["finger_width_um"]), float(raw["length_um"]), shared, shared_fingers)
     except FileNotFoundError:
         raise DeviceDataError(f"{path}: no device data; run lagoon characterise") from None
     except (KeyError, TypeError, ValueError) as error:
@@ -70,7 +85,7 @@ def load_switch_data(path=DATA):
     if vgs.size < 2 or numpy.any(numpy.diff(vgs) <= 0):
         raise DeviceDataError(f"{path}: voltage grid is not increasing")
     for name in conductance:
-        if not (numpy.all(numpy.isfinite(conductance[name])) and numpy.all(numpy.isfinite(capacitance[name]))):
+        if not all(numpy.all(numpy.isfinite(table[name])) for table in (conductance, capacitance, shared)):
             raise DeviceDataError(f"{path}: corner {name} holds a value that is not finite")
     return data
 

@@ -46,6 +46,7 @@ def describe(plan, design, data, passive):
             "bias_ohm":             mixer.bias_ohm,
             "gate_max_f":           mixer.gate_max_f,
             "gate_min_f":           mixer.gate_min_f,
+            "gate_effective_f":     mixer.gate_effective,
             "divider_ratio":        mixer.ratio,
             "bias_corner_hz":       mixer.bias_corner,
             "r_eff_ohm":            mixer.r_eff_ohm,

@@ -22,6 +22,7 @@ GATE_WIRING_F          = 5e-15
 LO_PEAK_OF_VDD         = 0.5
 THETA_POINTS           = 720
 MAX_FINGERS            = 64
+DIVIDER_PASSES         = 4
 MAX_COUPLING_COUNT     = 4
 COUPLING_SIDE_MAX_UM   = 30.0
 
@@ -65,6 +66,12 @@ def divider_ratio(coupling_f, gate_f, wiring_f, bias_ohm, frequency_hz,
     return abs(pin / (pin + source_ohm) * gate / branch)
 
 
+def effective_capacitance(capacitance_per_um, width_um):
+    """Gate capacitance seen by the LO fundamental: 2 mean(C sin^2) over the period."""
+    theta = numpy.linspace(0.0, 2.0 * math.pi, len(capacitance_per_um), endpoint=False)
+    return 2.0 * float(numpy.mean(numpy.asarray(capacitance_per_um) * numpy.sin(theta) ** 2)) * width_um
+
+
 def bias_corner_hz(bias_ohm, capacitance_f):
     return 1.0 / (2.0 * math.pi * bias_ohm * capacitance_f)
 
@@ -95,6 +102,7 @@ class SwitchSizes:
     vg_fraction: float = VG_FRACTION
     gate_max_f: dict = field(default_factory=dict)
     gate_min_f: dict = field(default_factory=dict)
+    gate_effective: dict = field(default_factory=dict)
     ratio: dict = field(default_factory=dict)
     r_eff_ohm: dict = field(default_factory=dict)
     bias_corner: dict = field(default_factory=dict)
@@ -146,7 +154,7 @@ def evaluate(data, passive, plan, fingers, r1_ohm):
 
     gate_max, gate_min = {}, {}
     for corner in CORNERS:
-        capacitance = data.capacitance_per_um(corner.name, swing(data, corner, 1.0)) * width
+        capacitance = data.capacitance_per_um(corner.name, swing(data, corner, 1.0), fingers) * width
         gate_max[corner.name] = float(capacitance.max())
         gate_min[corner.name] = float(capacitance.min())
 
@@ -162,7 +170,14 @@ def evaluate(data, passive, plan, fingers, r1_ohm):
         name = corner.name
         bias_here = passive.rppd_resistance(BIAS_WIDTH_UM, length, name)
         sizes.bias_corner[name] = bias_corner_hz(bias_here, smallest[name])
-        sizes.ratio[name] = divider_ratio(coupling[name], gate_max[name], GATE_WIRING_F, bias_here, lo_hz)
+
+        # The gate load depends on the swing it sets, so the divider is solved by iteration
+        ratio = divider_ratio(coupling[name], gate_max[name], GATE_WIRING_F, bias_here, lo_hz)
+        for _ in range(DIVIDER_PASSES):
+            per_um = data.capacitance_per_um(name, swing(data, corner, ratio), fingers)
+            sizes.gate_effective[name] = effective_capacitance(per_um, width)
+            ratio = divider_ratio(coupling[name], sizes.gate_effective[name], GATE_WIRING_F, bias_here, lo_hz)
+        sizes.ratio[name] = ratio
         conductance = data.conductance_per_um(name, swing(data, corner, sizes.ratio[name]))
         sizes.r_eff_ohm[name] = effective_resistance(conductance, width)
     return sizes

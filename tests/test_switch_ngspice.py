@@ -85,7 +85,7 @@ wrdata capacitance.txt capacitance
 .end
 """
     table = ngspice.run(deck, ["capacitance.txt"], tmp_path)["capacitance.txt"]
-    predicted = float(data.capacitance_per_um("tt", [peak])[0]) * sizes.width_um
+    predicted = float(data.capacitance_per_um("tt", [peak], sizes.fingers)[0]) * sizes.width_um
     assert table[0, 1] == pytest.approx(predicted, rel=0.05)
 
 
@@ -164,7 +164,7 @@ wrdata capacitance.txt capacitance
 # R_eff and the divider in a transient from the 50 ohm LO source
 # ==============================================================================
 @pytest.mark.parametrize("name", ["a", "b"])
-def test_divider_and_effective_resistance_in_transient(data, name, tmp_path):
+def test_divider_and_effective_resistance_in_transient(data, passive, name, tmp_path):
     sizes = sized(data, name)
     frequency_plan = plan.load(ROOT / "plans" / f"{name}.toml")
     corner = BY_NAME["tt"]
@@ -200,7 +200,11 @@ wrdata drain.txt -i(vds1) v(gate1)
     phasor = 2.0 * numpy.mean(gate * numpy.exp(-2j * math.pi * lo_hz * time))
     ratio = abs(phasor) / (vdd / 2.0)
     simulated = VDS / current.mean()
-    print(f"plan {name} tt transient: divider predicted {sizes.ratio['tt']:.4f}, simulated {ratio:.4f}; "
-          f"R_eff predicted {sizes.r_eff_ohm['tt']:.2f} ohm, simulated {simulated:.2f} ohm")
-    assert ratio == pytest.approx(sizes.ratio["tt"], rel=0.02)
+
+    # The deck has no wiring, so the prediction is taken without its wiring allowance
+    bias = passive.rppd_resistance(switch.BIAS_WIDTH_UM, length, "tt")
+    predicted = switch.divider_ratio(sizes.coupling_f, sizes.gate_effective["tt"], 0.0, bias, lo_hz)
+    print(f"plan {name} tt transient: divider predicted {predicted:.4f} (sized {sizes.ratio['tt']:.4f}), "
+          f"simulated {ratio:.4f}; R_eff predicted {sizes.r_eff_ohm['tt']:.2f} ohm, simulated {simulated:.2f} ohm")
+    assert ratio == pytest.approx(predicted, rel=0.01)
     assert simulated == pytest.approx(sizes.r_eff_ohm["tt"], rel=0.05)
