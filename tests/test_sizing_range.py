@@ -31,10 +31,15 @@ def test_plan_in_range_is_sized(case):
           f"block estimate {sizing.area(design)[1]:.0f} um2")
 
 
-def test_coupling_split_at_the_if_edge(run_lagoon, tmp_path):
+def test_coupling_holds_ten_gates_at_the_if_edge(run_lagoon, tmp_path):
     result = run_lagoon("size", CASES / "plans" / "if_600_edge.toml", "--out", tmp_path / "out")
     assert result.returncode == 0, result.stderr
-    assert "set coupling_count     2" in (tmp_path / "out" / "sizes.tcl").read_text()
+    import json
+    mixer = json.loads((tmp_path / "out" / "sizes.json").read_text())["ring_mixer"]
+    assert mixer["coupling_f"] >= 10 * max(mixer["gate_max_f"].values())
+    assert mixer["coupling_width_um"] <= 30.0
+    print(f"600 MHz IF: {mixer['coupling_count']} coupling squares of {mixer['coupling_width_um']} um, "
+          f"switch {mixer['switch_width_um']} um")
 
 
 def test_misses_are_listed():
