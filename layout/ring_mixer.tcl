@@ -4,29 +4,13 @@
 drc off
 units microns
 
-if {![info exists env(SIZES)] || ![info exists env(GDS_OUT)]} {
-    puts stderr "ring_mixer.tcl: SIZES and GDS_OUT must be set"
-    exit 1
-}
-
-# A failed run must leave no GDS behind for the fix step to pick up.
-file delete -force $env(GDS_OUT)
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # ==============================================================================
 # Sizes
 # ==============================================================================
-set size_names {switch_width switch_length switch_fingers
-                coupling_width coupling_length bias_width bias_length}
-foreach name $size_names {
-    namespace eval sizes [list variable $name]
-}
-namespace eval sizes [list source $env(SIZES)]
-foreach name $size_names {
-    if {![info exists sizes::$name]} {
-        puts stderr "ring_mixer.tcl: $env(SIZES) does not set $name"
-        exit 1
-    }
-}
+read_sizes ring_mixer.tcl {switch_width switch_length switch_fingers
+                           coupling_width coupling_length bias_width bias_length}
 
 # Finger width is rounded to 10 nm, which stays well inside the 1% LVS tolerance.
 set fingers       $sizes::switch_fingers
@@ -55,39 +39,6 @@ set margin        1.0
 # ==============================================================================
 # Drawing helpers
 # ==============================================================================
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc place_box {x0 y0 x1 y1} {
-    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-}
-
-# Via layers are painted as areas, which Magic cuts into arrays on output.
-proc rect {layer x0 y0 x1 y1} {
-    place_box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc pin {name index layer x0 y0 x1 y1} {
-    place_box $x0 $y0 $x1 $y1
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
-proc stack {x y} {
-    set h $::stack_half
-    foreach layer {m2 m3 m4 m5} {
-        rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-    set h [expr {$h - 0.15}]
-    foreach via {via2 via3 via4} {
-        rect $via [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-}
-
 # Metal1 straps from the guard ring through a row of local rings
 proc straps {centres half y width} {
     set edges [list $::inner_x0]
@@ -99,19 +50,6 @@ proc straps {centres half y width} {
         rect m1 [expr {$a - 0.1}] [expr {$y - $width / 2.0}] \
                 [expr {$b + 0.1}] [expr {$y + $width / 2.0}]
     }
-}
-
-# Each device is drawn by the kit generator at the origin of its own cell.
-proc device_cell {cell generator parameters} {
-    cellname create $cell
-    load $cell
-    box values 0 0 0 0
-    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
-}
-
-proc place {cell x y {orientation 0}} {
-    place_box $x $y $x $y
-    getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
 }
 
 # ==============================================================================
@@ -249,18 +187,7 @@ foreach side {-1 1} {
 # ------------------------------------------------------------------------------
 # Guard ring
 # ------------------------------------------------------------------------------
-# Contacts fill each side, 0.2 um in from the diffusion edges.
-set inner_y1 [expr {$height - $ring_width}]
-set inset    0.2
-foreach {a0 b0 a1 b1} [list \
-    $x0       0         $x1       $ring_width \
-    $x0       $inner_y1 $x1       $height \
-    $x0       0         $inner_x0 $height \
-    $inner_x1 0         $x1       $height] {
-    rect psd $a0 $b0 $a1 $b1
-    rect m1  $a0 $b0 $a1 $b1
-    rect psc [expr {$a0 + $inset}] [expr {$b0 + $inset}] [expr {$a1 - $inset}] [expr {$b1 - $inset}]
-}
+guard_ring $x0 0 $x1 $height $ring_width
 
 straps $switch_centres [expr {$switch_half_x - 0.1}] $switch_y 1.0
 straps $bias_centres   [expr {$bias_half_x - 0.1}]   $bias_y   0.6
@@ -341,7 +268,7 @@ foreach {name side offset drain source row} $switches {
     # Gate line
     rect m2 [expr {$x - $line_width / 2.0}] [expr {$switch_y + $gate_strip}] \
             [expr {$x + $line_width / 2.0}] $stack_y
-    stack $x $stack_y
+    stack $x $stack_y $stack_half
 
     # Bottom plate tab, bent where the line misses the plate
     set plate_x0 [expr {$side * $column_x - $plate_x + $stack_half}]
@@ -396,5 +323,5 @@ pin VSS 8 m1 $x0    0                         $left $ring_width
 # Output
 # ==============================================================================
 puts [format "ring_mixer: %.2f um x %.2f um" [expr {$x1 - $x0}] $height]
-gds write $env(GDS_OUT)
+write_output
 quit -noprompt
