@@ -30,9 +30,11 @@ proc read_sizes {generator names} {
 }
 
 # The .mag views stay in the run folder for the level above to place.
+# Magic's start-up cell has no name and is left out of the save.
 proc write_output {} {
     global env
-    writeall force
+    set cells [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+    writeall force {*}$cells
     gds write $env(GDS_OUT)
 }
 
