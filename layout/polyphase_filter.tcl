@@ -121,7 +121,10 @@ set in_exit       [expr {-$c1_y}]
 
 # Columns, west to east
 set riser_x       [expr {$cap_x + $plate_x + $riser_gap + $stack_half}]
-set r1_x          [expr {$riser_x + $stack_half + $column_gap + $half_x(r1)}]
+# The IN drop at R1 stays clear of the MID run along the channel, which
+# reaches past the riser where the capacitor is taller than wide.
+set r1_x          [expr {max($riser_x + $stack_half + $column_gap + $half_x(r1), \
+                             $mid_exit + $wire_half + $column_gap + $line_half)}]
 set r2_x          [expr {$r1_x + $half_x(r1) + $column_gap + $half_x(r2)}]
 
 # Resistor tops line up under the channel
