@@ -32,7 +32,8 @@ def netlist(tmp_path_factory):
         ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
          "--tcl", f"set undo_type memory; source {folder / 'sizes.tcl'}",
          "-o", str(folder), "-N", "polyphase_filter.spice", str(ROOT / "xschem" / "polyphase_filter.sch")],
-        cwd=folder, env=dict(os.environ, HOME=str(home)), capture_output=True, text=True, timeout=120)
+        cwd=folder, env=dict(os.environ, HOME=str(home), PDK="ihp-sg13g2"), capture_output=True, text=True,
+        timeout=120)
     path = folder / "polyphase_filter.spice"
     assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
     assert ".subckt polyphase_filter" in path.read_text()
