@@ -1,0 +1,122 @@
+=================================
+Sizing of the Image-Reject Mixer
+=================================
+
+1. Design
+=========
+
+The downconverter is sized from the frequency plan in one pass of ``lagoon size``. The polyphase filter is placed first, because its first-stage resistor R1 sets the source budget of the mixer switches. The switches are then sized on R1, the resistor width is set from mismatch samples that include the switches, and the faulted filters are predicted last. The device data come from ``lagoon characterise`` (switch conductance and gate charge, rppd and cap_cmim values at each corner, and the kit's mismatch), and sizing runs no simulator.
+
+The table below gives where each part lives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Source
+   * - Filter model (sympy nodal equations, sequence responses, path errors)
+     - ``lagoon/polyphase.py``
+   * - Stagger, capacitor, width, mismatch and faults
+     - ``lagoon/filter.py`` and ``lagoon/sizing.py``
+   * - Switch, coupling capacitor, bias resistor and LO divider
+     - ``lagoon/switch.py``
+   * - Device data and its generator
+     - ``lagoon/data/sg13g2.json`` and ``lagoon/characterise.py``
+   * - Schematics and layout generators
+     - ``xschem/*.sch`` and ``layout/*.tcl``
+
+2. Filter
+=========
+
+2.1 Stagger and pole order
+--------------------------
+
+Each stage notches the image at 1/(2 pi R C). The two poles are placed around the IF so that the least image rejection over the RC spread of the locked corners is largest. The spread is taken from the characterised rppd and cap_cmim for the drawn geometry at each corner's temperature, which gives an RC product of 0.806 at ff and 1.23 at ss. The search covers both pole orders. Both reach the same least figure within 0.1 dB, so the order whose worst single-resistor fault lies deeper is taken. For both shipped plans this is the higher pole in the first stage.
+
+2.2 Capacitor and resistors
+---------------------------
+
+Both stages take the same capacitor, the smallest for which the filter driven by a source of 0.1 R1, with a parasitic allowance of 5 fF on every node and 50 fF on every output, loses at most 2 dB against the same filter driven by an ideal source without load, at the worst corner. The rule gives 226.7 fF for any IF, so R1 falls as the IF rises. The resistors are rppd with bar 0, sized with their heads at tt.
+
+The resistor width is the narrowest on a 0.1 um grid for which the worst of 40 mismatch samples reaches 43 dB. The samples are drawn with a fixed seed and include the mismatch of all eight resistors, all eight capacitors and the threshold of all eight switches, each from the characterised coefficients.
+
+3. Switches
+===========
+
+The switch is the fewest 4 um fingers whose worst-corner R_eff plus half the RF source stays within 0.1 R1. R_eff is 1/mean(g) over one LO period of the gate waveform. The gate swing is set by a divider from the 50 ohm LO source through the coupling capacitor, with both gates of each LO pin, the bias resistor and the gate capacitance seen by the LO fundamental (twice the mean of C sin squared over the period, from the gate charge of a multi-finger device). The coupling capacitor is at least ten times the largest gate capacitance and may be split over several cap_cmim squares. The bias resistor puts its corner twenty times below the LO at every corner.
+
+4. Sizes and predicted figures
+==============================
+
+The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans/b.toml`` run on 2026-12-21 at the commit that adds this page. They are the tool's predictions. The measured figures of the extracted cells are not in yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Size or figure
+     - Plan a (IF 300 MHz, LO low)
+     - Plan b (IF 200 MHz, LO high)
+   * - Switch width, fingers
+     - 20 um, 5
+     - 12 um, 3
+   * - R_eff at tt, ss, ff
+     - 95.4, 151.3, 70.0 ohm
+     - 159.7, 253.4, 117.1 ohm
+   * - Source against 0.1 R1
+     - 201.3 of 202.5 ohm
+     - 303.4 of 303.5 ohm
+   * - Coupling cap_cmim, bias rppd
+     - 15.99 um square, 0.5 x 7.32 um
+     - 12.55 um square, 0.5 x 8.03 um
+   * - Poles, stage 1 and stage 2
+     - 346.8 and 257.2 MHz
+     - 231.3 and 171.4 MHz
+   * - Filter capacitor
+     - 12.23 um square, 226.7 fF
+     - 12.24 um square, 226.7 fF
+   * - R1, R2
+     - 2025 ohm (1.5 x 11.51 um), 2730 ohm (1.5 x 15.61 um)
+     - 3035 ohm (1.3 x 15.05 um), 4097 ohm (1.3 x 20.41 um)
+   * - Image rejection at tt, ss, ff
+     - 45.1, 45.4, 44.9 dB
+     - 45.0, 45.1, 45.1 dB
+   * - Worst and median of 40 samples
+     - 43.1 and 44.8 dB
+     - 43.1 and 44.7 dB
+   * - Gain loss against an ideal source at tt, ss, ff
+     - 1.75, 1.99, 1.64 dB
+     - 1.73, 2.00, 1.61 dB
+   * - Q mixer outputs
+     - straight
+     - swapped
+
+5. Faults
+=========
+
+The tool predicts the image rejection with each of the eight filter resistors 30 % high, heads included, at every corner. R1_k and R2_k name the stage 1 and stage 2 resistor of phase k (R1 to R4 and R5 to R8 of the schematic). The table gives the named fault and the tt case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Plan a
+     - Plan b
+   * - Named resistor and corner
+     - R1_1 at ss, 28.68 dB
+     - R1_1 at ss, 28.63 dB
+   * - R1_1 at tt, and its worst of 40 samples
+     - 31.82 and 31.18 dB
+     - 31.78 and 31.16 dB
+   * - Deepest fault at tt
+     - R1_0, 29.93 dB
+     - R1_0, 29.90 dB
+
+The tt case stays within 1 dB of the 30 dB limit, so a fault against the mismatch row would not be caught. It is kept as the listed miss ``miss:sizing:fault_tt``.
+
+6. Model limits
+===============
+
+The filter model treats the mixer as a source resistance of R_eff plus half the RF source on each phase, which overstates the switch part by about a factor of two, and it carries a fixed parasitic allowance instead of the extracted wiring. Neither changes the image rejection of a symmetric filter, but both move the predicted gain. The kit's rppd mismatch library draws its samples with a mean one sigma high (0.5 % at 1 um by 4 um), which shifts every resistor together and is not in the model.
