@@ -19,7 +19,7 @@ C {ipin.sym} -240 40 0 0 {name=p7 lab=VG}
 C {iopin.sym} -240 70 0 1 {name=p8 lab=IFP}
 C {iopin.sym} -240 100 0 1 {name=p9 lab=IFN}
 C {iopin.sym} -240 130 0 1 {name=p10 lab=VSS}
-C {ring_mixer.sym} 100 -40 0 0 {name=xI}
+C {ring_mixer.sym} 100 -40 0 0 {name=XI}
 C {lab_pin.sym} 20 -100 0 0 {name=l1 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 20 -80 0 0 {name=l2 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 20 -20 0 0 {name=l3 sig_type=std_logic lab=LOIP}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 180 -100 0 1 {name=l5 sig_type=std_logic lab=IN0}
 C {lab_pin.sym} 180 -80 0 1 {name=l6 sig_type=std_logic lab=IN2}
 C {lab_pin.sym} 100 -140 0 0 {name=l7 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 100 60 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {ring_mixer.sym} 100 200 0 0 {name=xQ}
+C {ring_mixer.sym} 100 200 0 0 {name=XQ}
 C {lab_pin.sym} 20 140 0 0 {name=l9 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 20 160 0 0 {name=l10 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 20 220 0 0 {name=l11 sig_type=std_logic lab=LOQP}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 180 140 0 1 {name=l13 sig_type=std_logic lab="tcleval([lindex \{
 C {lab_pin.sym} 180 160 0 1 {name=l14 sig_type=std_logic lab="tcleval([lindex \{IN3 IN1\} $q_swap])"}
 C {lab_pin.sym} 100 100 0 0 {name=l15 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 100 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {polyphase_filter.sym} 420 40 0 0 {name=xF}
+C {polyphase_filter.sym} 420 40 0 0 {name=XF}
 C {lab_pin.sym} 340 -20 0 0 {name=l17 sig_type=std_logic lab=IN0}
 C {lab_pin.sym} 340 20 0 0 {name=l18 sig_type=std_logic lab=IN1}
 C {lab_pin.sym} 340 60 0 0 {name=l19 sig_type=std_logic lab=IN2}

@@ -1,0 +1,109 @@
+# ------------------------------------------------------------------------------
+# test_top_layout.py    Downconverter generator and Q mixer IF order
+# ------------------------------------------------------------------------------
+import os
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
+                       "ihp-sg13g2.magicrc")
+
+SIZES = {
+    "vg_fraction":       0.5,
+    "switch_width":      24.0,
+    "switch_length":     0.13,
+    "switch_fingers":    6,
+    "coupling_width":    20.0,
+    "coupling_length":   20.0,
+    "coupling_count":    1,
+    "bias_width":        0.5,
+    "bias_length":       3.0,
+    "filter_r1_width":   1.5,
+    "filter_r1_length":  17.0,
+    "filter_r2_width":   1.5,
+    "filter_r2_length":  10.0,
+    "filter_cap_width":  12.3,
+    "filter_cap_length": 12.3,
+    "return_width":      0.5,
+    "return_length":     4.5,
+    "dummy_width":       5.7,
+    "dummy_length":      5.7,
+}
+
+
+def write_sizes(path, **extra):
+    values = dict(SIZES, **extra)
+    path.write_text("".join(f"set {name} {value}\n" for name, value in values.items()))
+    return path
+
+
+# ==============================================================================
+# Generator refuses a sizes file without q_swap
+# ==============================================================================
+def test_generator_needs_q_swap(tmp_path):
+    sizes = write_sizes(tmp_path / "sizes.tcl")
+    gds = tmp_path / "downconverter.gds"
+    gds.write_text("stale")
+    environment = dict(os.environ, SIZES=str(sizes), GDS_OUT=str(gds))
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
+                             str(ROOT / "layout" / "downconverter.tcl")],
+                            cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "does not set q_swap" in result.stderr + result.stdout
+    assert not gds.exists()
+
+
+# ==============================================================================
+# Q mixer IF order follows q_swap
+# ==============================================================================
+def top_instances(netlist):
+    instances = {}
+    inside = False
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "downconverter"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0][0] in "xX":
+            instances[words[0]] = (words[-1], words[1:-1])
+    return instances
+
+
+def netlist_downconverter(tmp_path, q_swap):
+    sizes = write_sizes(tmp_path / "sizes.tcl", q_swap=q_swap)
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    environment = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2",
+                       PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    result = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
+                             "--tcl", f"set undo_type memory; source {sizes}",
+                             "-o", str(tmp_path), "-N", "downconverter.spice",
+                             str(ROOT / "xschem" / "downconverter.sch")],
+                            cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return top_instances(tmp_path / "downconverter.spice")
+
+
+@pytest.mark.parametrize("q_swap, filter_input", [(0, "IN1"), (1, "IN3")])
+def test_q_mixer_ifp_follows_q_swap(tmp_path, q_swap, filter_input):
+    instances = netlist_downconverter(tmp_path, q_swap)
+    mixers = {nets[2]: nets for cell, nets in instances.values() if cell == "ring_mixer"}
+    filters = [nets for cell, nets in instances.values() if cell == "polyphase_filter"]
+    assert sorted(mixers) == ["LOIP", "LOQP"]
+    assert len(filters) == 1
+
+    # Pin orders: RFP RFN LOP LON IFP IFN VG VSS and IN0 IN1 IN2 IN3 OUT0 OUT1 OUT2 OUT3 VSS
+    filter_pins = dict(zip("IN0 IN1 IN2 IN3 OUT0 OUT1 OUT2 OUT3 VSS".split(), filters[0]))
+    other_input = {"IN1": "IN3", "IN3": "IN1"}[filter_input]
+    assert mixers["LOQP"][4] == filter_pins[filter_input]
+    assert mixers["LOQP"][5] == filter_pins[other_input]
+    assert mixers["LOIP"][4] == filter_pins["IN0"]
+    assert mixers["LOIP"][5] == filter_pins["IN2"]
+    assert filter_pins["OUT0"] == "IFP"
+    assert filter_pins["OUT2"] == "IFN"
