@@ -59,18 +59,34 @@ proc top_stack {x y} {
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
-# A dummy load whose top plate is fed from a stack at (x, y) and whose
-# bottom plate lies on the side given by direction (-1 or 1).  The stack
-# keeps mim_keep from the MIM edge, clear of MIM.e and of the bottom plate.
-proc dummy_load {x y direction} {
+# A dummy load centred at load_y whose top plate is fed from a stack at
+# (x, y), with its bottom plate on the side given by direction (-1 or 1).
+# The stack keeps mim_keep from the MIM edge, clear of MIM.e and of the
+# bottom plate.
+proc dummy_load {x y load_y direction} {
     set centre [expr {$x + $direction * ($::mim_keep + $::dummy_width / 2.0)}]
-    place downconverter_dummy $centre $y
-    rect m6 [expr {$centre - $::top_plate_x}] [expr {$y - $::top_plate_y}] \
-            [expr {$centre + $::top_plate_x}] [expr {$y + $::top_plate_y}]
+    place downconverter_dummy $centre $load_y
+    rect m6 [expr {$centre - $::top_plate_x}] [expr {$load_y - $::top_plate_y}] \
+            [expr {$centre + $::top_plate_x}] [expr {$load_y + $::top_plate_y}]
     rect m6 [expr {min($x, $centre)}] [expr {$y - $::top_half}] \
             [expr {max($x, $centre)}] [expr {$y + $::top_half}]
     top_stack $x $y
     return $centre
+}
+
+# Metal4 to Metal5 stack on a mixer rail
+proc tap {x rail} {
+    lassign $rail y0 y1
+    link [expr {$x - $::route_half}] $y0 [expr {$x + $::route_half}] $y1 m4 m5
+}
+
+# Metal5 lane down to a pin on the filter's east or west side
+proc side_entry {lane top name} {
+    lassign $::pin($name) layer a y0 b y1
+    set edge [expr {$lane > 0 ? $a : $b}]
+    rect m5 [expr {$lane - $::route_half}] $y0 [expr {$lane + $::route_half}] $top
+    link [expr {$lane - $::route_half}] $y0 [expr {$lane + $::route_half}] $y1 $layer m5
+    rect $layer [expr {min($lane, $edge)}] $y0 [expr {max($lane, $edge)}] $y1
 }
 
 proc place_named {cell name x y {orientation 0}} {
@@ -167,7 +183,6 @@ foreach name {OUT0 OUT1 OUT2 OUT3} {
 }
 
 proc centre_x {box} { return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}] }
-proc centre_y {box} { return [expr {([lindex $box 2] + [lindex $box 4]) / 2.0}] }
 
 # The Q route reaches IN3 from the east, so OUT3 must lie west of it.
 if {[centre_x $filter_pin(OUT3)] >= [centre_x $filter_pin(IN3)]} {
@@ -204,11 +219,19 @@ set top_plate_y   [expr {$dummy_length / 2.0 - 0.2}]
 # below them with its north pins in the centre gap, where the OUT1 load
 # also sits, and its guard ring abuts theirs.  The OUT3 load sits in the
 # channel under the filter.
+
+# Lanes beside the filter, inner for I and outer for Q on the east side.
+# Their taps must land on the mixer rails, which may widen the gap.
+set lane_i        [expr {$filter_x1 + $lane_gap + $route_half}]
+set lane_q        [expr {$lane_i + $lane_pitch}]
+set lane_west     [expr {-$lane_i}]
+
 set out1_x        [centre_x $filter_pin(OUT1)]
 set out1_side     [expr {$out1_x > 0 ? -1 : 1}]
 set out1_far      [expr {abs($out1_x + $out1_side * ($mim_keep + $dummy_width + 0.6))}]
 set centre_gap    [expr {max($min_gap, 2.0 * ($out1_far + 0.5), \
-                             2.0 * (abs($out1_x) + $top_half + 0.6))}]
+                             2.0 * (abs($out1_x) + $top_half + 0.6), \
+                             2.0 * ($lane_q + $route_half + 1.0 - $mixer_width))}]
 set strip         [expr {max($lo_width, 2.0 * $return_half_x) + 2.0 * $side_gap}]
 set i_x           [expr {-$centre_gap / 2.0 - $mixer_x1}]
 set q_x           [expr {$centre_gap / 2.0 + $mixer_x1}]
@@ -246,21 +269,23 @@ if {$q_swap} {
     set q_far  IFN
 }
 
-# Lanes beside the filter, inner for I and outer for Q on the east side
-set lane_i        [expr {$filter_x1 + $lane_gap + $route_half}]
-set lane_q        [expr {$lane_i + $lane_pitch}]
-set lane_west     [expr {-$lane_i}]
 set margin_y0     [expr {$mixer_y + 0.1}]
 set margin_y1     [expr {$margin_y0 + 2.0 * $route_half}]
 set channel_y     [expr {$filter_y + $filter_y0 - $plate_gap - $route_half}]
-set gap_load_y    [expr {max([lindex $rail(IFP) 1], [lindex $rail(IFN) 1]) + $plate_gap + $plate_y}]
 
-if {$gap_load_y + $plate_y + $plate_gap > [lindex $rail(RFP) 0]} {
+# The OUT1 load sits in the gap between the Metal5 run along the mixers'
+# bottom and the RF rails, above the Q rail's run to IN1 where there is
+# room.  Its bottom plate may pass over that Metal4 run, but its feed
+# stack may not.
+set in1_half      [expr {([lindex $pin(IN1) 3] - [lindex $pin(IN1) 1]) / 2.0}]
+set q_run_top     [expr {max(([lindex $rail(IFP) 0] + [lindex $rail(IFP) 1]) / 2.0, \
+                             ([lindex $rail(IFN) 0] + [lindex $rail(IFN) 1]) / 2.0) + $in1_half}]
+set gap_floor     [expr {$margin_y1 + 0.3}]
+set gap_ceiling   [expr {min([lindex $rail(RFP) 0], [lindex $rail(RFN) 0], [lindex $rail(VG) 0]) - $plate_gap}]
+set gap_load_y    [expr {min($q_run_top + $plate_gap + $plate_y, $gap_ceiling - $plate_y)}]
+set gap_feed_y    [expr {max($gap_load_y, $q_run_top + 0.3 + $stack_half)}]
+if {$gap_load_y - $plate_y < $gap_floor || $gap_feed_y + $top_half > $gap_load_y + $top_plate_y} {
     puts stderr "downconverter.tcl: the OUT1 load does not fit under the RF rails in the centre gap"
-    exit 1
-}
-if {$lane_q + $route_half + 1.0 > $x1 - $ring_width || $lane_q > $mixer_outer - 1.0} {
-    puts stderr "downconverter.tcl: the east lanes do not fit beside the filter"
     exit 1
 }
 
@@ -379,21 +404,22 @@ rect $layer $x0 $y0 $a $y1
 lassign $pin(OUT1) layer a y0 b y1
 set x [centre_x $pin(OUT1)]
 link $a $y0 $b [expr {$y1 + 0.5}] $layer m3
-rect m3 $a $y0 $b $gap_load_y
-set gap_load_x [dummy_load $x $gap_load_y $out1_side]
+rect m3 $a $y0 $b $gap_feed_y
+set gap_load_x [dummy_load $x $gap_feed_y $gap_load_y $out1_side]
 
 lassign $pin(OUT3) layer a y0 b y1
 set x [centre_x $pin(OUT3)]
 link $a [expr {$y0 - 0.5}] $b $y1 $layer m3
 rect m3 $a $dummy_low_y $b $y1
-set low_load_x [dummy_load $x $dummy_low_y -1]
+set low_load_x [dummy_load $x $dummy_low_y $dummy_low_y -1]
 
 # Bottom plates to VSS: the gap load through a stack on the facing mixer
 # ring, the low load through a stack on the bottom row
 set ring_x [expr {$out1_side * ($mixer_inner + $mixer_ring / 2.0)}]
-stack $ring_x $gap_load_y 0.4 1 5
-rect m5 [expr {min($ring_x, $gap_load_x)}] [expr {$gap_load_y - 0.4}] \
-        [expr {max($ring_x, $gap_load_x)}] [expr {$gap_load_y + 0.4}]
+set ring_y [expr {max($gap_load_y, [lindex $rail(IFP) 1] + 0.7, [lindex $rail(IFN) 1] + 0.7)}]
+stack $ring_x $ring_y 0.4 1 5
+rect m5 [expr {min($ring_x, $gap_load_x)}] [expr {$ring_y - 0.4}] \
+        [expr {max($ring_x, $gap_load_x)}] [expr {$ring_y + 0.4}]
 set tab_y [expr {$ring_width + 0.4}]
 stack $low_load_x $tab_y 0.4 1 5
 rect m5 [expr {$low_load_x - 0.4}] $tab_y [expr {$low_load_x + 0.4}] $dummy_low_y
@@ -401,22 +427,8 @@ rect m5 [expr {$low_load_x - 0.4}] $tab_y [expr {$low_load_x + 0.4}] $dummy_low_
 # ------------------------------------------------------------------------------
 # IF inputs
 # ------------------------------------------------------------------------------
-# Every IN route runs on Metal5 and crosses exactly one OUT wire.  The taps
-# on the mixer rails are Metal4 to Metal5 stacks.
-proc tap {x rail} {
-    lassign $rail y0 y1
-    link [expr {$x - $::route_half}] $y0 [expr {$x + $::route_half}] $y1 m4 m5
-}
-
-# Metal5 lane down to a pin on the filter's east or west side
-proc side_entry {lane top name} {
-    lassign $::pin($name) layer a y0 b y1
-    set edge [expr {$lane > 0 ? $a : $b}]
-    rect m5 [expr {$lane - $::route_half}] $y0 [expr {$lane + $::route_half}] $top
-    link [expr {$lane - $::route_half}] $y0 [expr {$lane + $::route_half}] $y1 $layer m5
-    rect $layer [expr {min($lane, $edge)}] $y0 [expr {max($lane, $edge)}] $y1
-}
-
+# Each IN route crosses exactly one OUT wire, at right angles and on
+# another metal.  The I far route also crosses the Q run to IN1.
 # I near: IFN down the west lane to IN2
 tap $lane_west $rail(IFN)
 side_entry $lane_west [lindex $rail(IFN) 1] IN2
@@ -429,9 +441,13 @@ rect m5 [expr {$i_tap - $route_half}] $margin_y0 [expr {$i_tap + $route_half}] [
 rect m5 [expr {$i_tap - $route_half}] $margin_y0 [expr {$lane_i + $route_half}] $margin_y1
 side_entry $lane_i $margin_y1 IN0
 
-# Q near: the rail runs on in Metal4 across the gap to IN1
+# Q near: the rail runs on in Metal4 across the gap to IN1, narrowed to
+# the pin width where it crosses the OUT1 riser
 lassign $pin(IN1) layer a y0 b y1
 lassign $rail($q_near) r0 r1
+set half [expr {($b - $a) / 2.0}]
+set r0 [expr {($r0 + $r1) / 2.0 - $half}]
+set r1 [expr {$r0 + 2.0 * $half}]
 rect m4 $a $r0 $mixer_inner $r1
 rect m4 $a $y1 $b $r1
 link $a $y0 $b [expr {$y1 + 0.5}] $layer m4

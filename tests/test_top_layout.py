@@ -41,10 +41,14 @@ def write_sizes(path, **extra):
 
 
 # ==============================================================================
-# Generator refuses a sizes file without q_swap
+# Generator refuses a sizes file without a valid q_swap
 # ==============================================================================
-def test_generator_needs_q_swap(tmp_path):
-    sizes = write_sizes(tmp_path / "sizes.tcl")
+@pytest.mark.parametrize("extra, message", [
+    ({},            "does not set q_swap"),
+    ({"q_swap": 2}, "q_swap must be 0 or 1, not 2"),
+])
+def test_generator_needs_q_swap(tmp_path, extra, message):
+    sizes = write_sizes(tmp_path / "sizes.tcl", **extra)
     gds = tmp_path / "downconverter.gds"
     gds.write_text("stale")
     environment = dict(os.environ, SIZES=str(sizes), GDS_OUT=str(gds))
@@ -53,7 +57,7 @@ def test_generator_needs_q_swap(tmp_path):
                             cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
-    assert "does not set q_swap" in result.stderr + result.stdout
+    assert message in result.stderr + result.stdout
     assert not gds.exists()
 
 
