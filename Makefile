@@ -46,6 +46,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(SIZES) xschem/xschemrc
 	    --tcl 'set undo_type memory; source $(SIZES)' \
 	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@! grep -n '?' $@ || { echo "xschem wrote ? for an attribute it could not evaluate, is a size missing from $(SIZES)?"; rm -f $@; exit 1; }
 
 # ==============================================================================
 # Layouts
