@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {The Q mixer's IF labels follow q_swap from sizes.tcl: 0 puts its IFP on IN1, 1 puts it on IN3.} -240 240 0 0 0.3 0.3 {}
+T {The Q mixer's IF labels follow q_swap in sizes.tcl, with its IFP on IN1 for 0 and on IN3 for 1.} -240 240 0 0 0.3 0.3 {}
 C {iopin.sym} -240 -140 0 1 {name=p1 lab=RFP}
 C {iopin.sym} -240 -110 0 1 {name=p2 lab=RFN}
 C {ipin.sym} -240 -80 0 0 {name=p3 lab=LOIP}
