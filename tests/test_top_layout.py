@@ -111,3 +111,23 @@ def test_q_mixer_ifp_follows_q_swap(tmp_path, q_swap, filter_input):
     assert mixers["LOIP"][5] == filter_pins["IN2"]
     assert filter_pins["OUT0"] == "IFP"
     assert filter_pins["OUT2"] == "IFN"
+
+
+# ==============================================================================
+# Netlist step stops on an invalid q_swap
+# ==============================================================================
+# xschem writes ? for a label it cannot evaluate and still exits 0, so the
+# Makefile's netlist rule has to catch it.
+@pytest.mark.parametrize("extra", [{}, {"q_swap": 2}])
+def test_netlist_step_stops_without_valid_q_swap(tmp_path, extra):
+    (tmp_path / "xschem").symlink_to(ROOT / "xschem")
+    (tmp_path / "build" / "t").mkdir(parents=True)
+    write_sizes(tmp_path / "build" / "t" / "sizes.tcl", **extra)
+    environment = dict(os.environ, HOME=str(tmp_path / "home"))
+    result = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "PLAN=t", "-o", "build/t/sizes.tcl",
+                             "build/t/netlist/downconverter.spice"],
+                            cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "could not evaluate" in result.stdout + result.stderr
+    assert not (tmp_path / "build" / "t" / "netlist" / "downconverter.spice").exists()

@@ -33,8 +33,8 @@ C {lab_pin.sym} 20 140 0 0 {name=l9 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 20 160 0 0 {name=l10 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 20 220 0 0 {name=l11 sig_type=std_logic lab=LOQP}
 C {lab_pin.sym} 20 240 0 0 {name=l12 sig_type=std_logic lab=LOQN}
-C {lab_pin.sym} 180 140 0 1 {name=l13 sig_type=std_logic lab="tcleval([lindex \{IN1 IN3\} $q_swap])"}
-C {lab_pin.sym} 180 160 0 1 {name=l14 sig_type=std_logic lab="tcleval([lindex \{IN3 IN1\} $q_swap])"}
+C {lab_pin.sym} 180 140 0 1 {name=l13 sig_type=std_logic lab="tcleval([dict get \{0 IN1 1 IN3\} $q_swap])"}
+C {lab_pin.sym} 180 160 0 1 {name=l14 sig_type=std_logic lab="tcleval([dict get \{0 IN3 1 IN1\} $q_swap])"}
 C {lab_pin.sym} 100 100 0 0 {name=l15 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 100 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {polyphase_filter.sym} 420 40 0 0 {name=XF}
