@@ -104,8 +104,8 @@ The first cell showed that the switch rule could not size every plan in range. T
    * - R14
      - At a 600 MHz IF and a 6 GHz LO the coupling capacitors fill most of the area budget.
      - minor
-     - The tool reports the device and block area of every plan.
-     - ``sizes.json`` (downconverter area), ``tests/test_sizing_range.py`` (test_coupling_split_at_the_if_edge).
+     - The tool reports the device area and a block estimate for every plan.
+     - ``sizes.json`` (downconverter area), ``tests/test_area.py`` (the estimate against the drawn block of plan a), ``tests/test_sizing_range.py`` (test_coupling_holds_ten_gates_at_the_if_edge).
    * - R15
      - The plan said that R1 rises with the IF, while the capacitor rule makes it fall.
      - minor

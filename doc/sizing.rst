@@ -49,7 +49,7 @@ The switch is the fewest 4 um fingers whose worst-corner R_eff plus half the RF 
 4. Sizes and predicted figures
 ==============================
 
-The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans/b.toml`` run on 2026-12-21 at the commit that adds this page. They are the tool's predictions. The measured figures of the extracted cells are not in yet.
+The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans/b.toml`` run on 2026-12-21 at the commit that adds this page, and the drawn areas from ``signoff run`` of downconverter-a and downconverter-b on the same day. The block estimate is the sum of the drawn devices with their keep-outs times a routing factor of 2.8, taken from these two layouts. The figures are the tool's predictions. The measured figures of the extracted cells are not in yet.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +91,9 @@ The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans
    * - Q mixer outputs
      - straight
      - swapped
+   * - Block estimate, and the drawn block that signoff measures
+     - 14,789 um2, and 101.6 x 143.9 um (14,626 um2)
+     - 12,320 um2, and 89.4 x 137.7 um (12,330 um2)
 
 5. Faults
 =========

@@ -8,7 +8,7 @@ import pytest
 
 from lagoon import devices, plan, polyphase, sizing, switch
 from lagoon import filter as polyfilter
-from conftest import design_of
+from conftest import ROOT, design_of
 
 
 @pytest.fixture(scope="module")
@@ -150,6 +150,11 @@ def test_tt_fault_is_a_decibel_below_the_limit(design, data, passive):
     print(f"plan {design.plan.name}: deepest tt fault {deepest:.2f} dB, {resistor} at tt {nominal:.2f} dB, "
           f"worst of 40 {worst_of_samples:.2f} dB")
     assert max(deepest, worst_of_samples) <= 29.0
+
+
+def test_tt_fault_miss_is_listed():
+    pending = (ROOT / "signoff" / "pending").read_text().split()
+    assert "miss:sizing:fault_tt" in pending
 
 
 # ==============================================================================
