@@ -28,6 +28,7 @@ def describe(plan, design, data, passive):
     deepest_tt = polyfilter.worst({name: row["tt"] for name, row in design.faults.items()}, largest=False)
     devices_um2, block_um2 = sizing.area(design)
     q_order = "swapped" if design.swapped else "straight"
+    rings = sizing.ring_figures_per_corner(design, data)
     return {
         "generated_by": f"lagoon size {plan.path}; generated file, size the plan again instead of editing",
         "plan": dict(plan.summary(), name=plan.name, file=plan.path),
@@ -77,6 +78,8 @@ def describe(plan, design, data, passive):
         "predicted": {
             "irr_db":               _rounded(sizing.rejection_per_corner(design)),
             "gain_loss_db":         _rounded(sizing.gain_loss_per_corner(design)),
+            "cg_db":                _rounded({name: cg for name, (cg, _) in rings.items()}),
+            "irr_db_rings":         _rounded({name: irr for name, (_, irr) in rings.items()}),
             "irr_mismatch_worst_db":  round(float(design.mismatch_db.min()), 4),
             "irr_mismatch_median_db": round(float(numpy.median(design.mismatch_db)), 4),
             "mismatch_samples":     len(design.mismatch_db),

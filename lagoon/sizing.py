@@ -7,7 +7,7 @@ from dataclasses import dataclass, field, replace
 import numpy
 
 from . import filter as polyfilter
-from . import polyphase, switch
+from . import polyphase, ring, switch
 from .corners import BY_NAME, CORNERS
 
 RETURN_OVER_SOURCE = 20.0
@@ -176,6 +176,19 @@ def gain_loss_per_corner(design):
                                      filter_sizes.capacitance_f, filter_sizes.factors,
                                      source=filter_sizes.source_ohm)
     return losses
+
+
+def ring_figures_per_corner(design, data):
+    """Conversion gain and image rejection of both rings under the sine LO through the filter."""
+    figures = {}
+    for corner in CORNERS:
+        wave = switch.swing(data, corner, design.switch.ratio[corner.name])
+        conductance = data.conductance_per_um(corner.name, wave) * design.switch.width_um
+        values = polyfilter.element_values(design.filter, corner.name)
+        figures[corner.name] = ring.conversion(values, conductance, design.filter.if_hz, float(design.plan.lo_hz),
+                                               design.plan.lo_side, design.swapped, switch.RF_SOURCE_OHM,
+                                               design.return_ohm[corner.name], polyfilter.IF_LOAD_F)
+    return figures
 
 
 def sequence_rejection(design, q_order):

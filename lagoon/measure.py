@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# measure.py    Fourier figures of the conversion and leakage benches
+# ------------------------------------------------------------------------------
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+MIN_POINTS       = 64
+WHOLE_PERIODS    = 1e-6
+SPAN_TOLERANCE   = 1e-3
+OTHER_TONE_LIMIT = 1e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ==============================================================================
+# Waveforms
+# ==============================================================================
+def read_frame(path, count, frame_hz):
+    """Time and `count` waveforms of one whole frame from a wrdata file.
+
+    wrdata writes a time column before every vector. The last point repeats the
+    first one period later and is dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: can't be read ({error})") from None
+    if table.shape[1] != 2 * count:
+        raise MeasureError(f"{path}: {table.shape[1]} columns, {2 * count} expected")
+    if table.shape[0] < MIN_POINTS:
+        raise MeasureError(f"{path}: {table.shape[0]} points, at least {MIN_POINTS} needed")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    time = table[:, 0]
+    if any(not numpy.array_equal(table[:, 2 * index], time) for index in range(1, count)):
+        raise MeasureError(f"{path}: the vectors do not share one time axis")
+    steps = numpy.diff(time)
+    if numpy.any(steps <= 0) or steps.max() - steps.min() > 1e-6 * steps.mean():
+        raise MeasureError(f"{path}: time steps are not even (run linearize before wrdata)")
+
+    span = time[-1] - time[0]
+    frame = 1.0 / frame_hz
+    if abs(span - frame) > SPAN_TOLERANCE * frame:
+        raise MeasureError(f"{path}: covers {span * 1e9:.4g} ns, not one frame of {frame * 1e9:.4g} ns")
+    return time[:-1], [table[:-1, 2 * index + 1] for index in range(count)]
+
+
+def amplitude(time, values, frequency_hz, frame_hz):
+    """Peak amplitude of one frequency over a whole frame (one DFT bin)."""
+    periods = frequency_hz / frame_hz
+    if abs(periods - round(periods)) > WHOLE_PERIODS * max(1.0, periods) or round(periods) < 1:
+        raise MeasureError(f"{frequency_hz / 1e6:g} MHz is not a whole multiple of the "
+                           f"{frame_hz / 1e6:g} MHz frame")
+    phase = 2.0 * math.pi * frequency_hz * (time - time[0])
+    return 2.0 * abs(numpy.mean(numpy.asarray(values) * numpy.exp(-1j * phase)))
+
+
+def decibels(ratio, what):
+    if not (ratio > 0.0 and math.isfinite(ratio)):
+        raise MeasureError(f"{what} is {ratio!r}, so no decibel figure can be given")
+    return 20.0 * math.log10(ratio)
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+def frequencies(sizes_path):
+    path = Path(sizes_path)
+    try:
+        plan = json.loads(path.read_text())["plan"]
+        values = {name: float(plan[f"{name}_hz"]) for name in ("rf", "lo", "if", "image", "frame")}
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no sizes file") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: can't read the plan's frequencies ({error})") from None
+    if not all(value > 0 and math.isfinite(value) for value in values.values()):
+        raise MeasureError(f"{path}: a plan frequency is not a positive number")
+    return values
+
+
+def tone_run(path, tone_hz, other_hz, plan):
+    """IF amplitude per unit of source amplitude, for one tone applied alone."""
+    time, (ifp, ifn, source_p, source_n) = read_frame(path, 4, plan["frame"])
+    source = source_p - source_n
+    tone = amplitude(time, source, tone_hz, plan["frame"])
+    other = amplitude(time, source, other_hz, plan["frame"])
+    if not tone > 0.0:
+        raise MeasureError(f"{path}: the source carries no tone at {tone_hz / 1e6:g} MHz")
+    if other > OTHER_TONE_LIMIT * tone:
+        raise MeasureError(f"{path}: the source also carries {other_hz / 1e6:g} MHz, so the tone is not alone")
+    return amplitude(time, ifp - ifn, plan["if"], plan["frame"]), tone
+
+
+def conversion(folder, plan):
+    """cg_db over the available RF voltage (half the open-circuit amplitude), and irr_db."""
+    folder = Path(folder)
+    wanted, rf_source = tone_run(folder / "rf.txt", plan["rf"], plan["image"], plan)
+    image, image_source = tone_run(folder / "image.txt", plan["image"], plan["rf"], plan)
+    return {
+        "cg_db":  decibels(wanted / (rf_source / 2.0), "the IF amplitude of the RF run"),
+        "irr_db": decibels((wanted / rf_source) / (image / image_source), "the ratio of RF to image response"),
+    }
+
+
+def leakage(folder, plan):
+    """LO amplitude at the LOIP pin over the larger LO-frequency amplitude on IFP or IFN."""
+    path = Path(folder) / "leakage.txt"
+    time, (ifp, ifn, pin) = read_frame(path, 3, plan["frame"])
+    lo = amplitude(time, pin, plan["lo"], plan["frame"])
+    leak = max(amplitude(time, ifp, plan["lo"], plan["frame"]), amplitude(time, ifn, plan["lo"], plan["frame"]))
+    return {"lo_if_iso_db": decibels(lo / leak if leak > 0 else math.inf, "the LO-to-IF amplitude ratio")}
+
+
+# ==============================================================================
+# Command line: the post step of a bench
+# ==============================================================================
+BENCHES = {"conversion": conversion, "leakage": leakage}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lagoon.measure")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--sizes", required=True)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args(argv)
+    try:
+        if not arguments.dir:
+            raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+        figures = BENCHES[arguments.bench](arguments.dir, frequencies(arguments.sizes))
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
