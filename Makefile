@@ -12,7 +12,9 @@ export PDK_ROOT PDK
 BUILD     := build/$(PLAN)
 SIZES     := $(BUILD)/sizes.tcl
 CELLS     := ring_mixer polyphase_filter downconverter
+BENCHES   := conversion leakage
 NETLISTS  := $(CELLS:%=$(BUILD)/netlist/%.spice)
+DECKS     := $(BENCHES:%=$(BUILD)/bench/%.sp)
 LAYOUTS   := $(CELLS:%=$(BUILD)/gds/%.gds)
 CONFIGS   := downconverter pll
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -38,7 +40,7 @@ $(SIZES): plans/$(PLAN).toml $(wildcard lagoon/*.py) lagoon/data/sg13g2.json
 # ==============================================================================
 # Schematic netlists
 # ==============================================================================
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(DECKS)
 
 $(BUILD)/netlist/%.spice: xschem/%.sch $(SIZES) xschem/xschemrc
 	@mkdir -p $(dir $@) $(HOME)/.xschem
@@ -47,6 +49,15 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(SIZES) xschem/xschemrc
 	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -n '?' $@ || { echo "xschem wrote ? for an attribute it could not evaluate, is a size missing from $(SIZES)?"; rm -f $@; exit 1; }
+
+# Benches are top-level decks, and signoff supplies the cells they instantiate
+$(BUILD)/bench/%.sp: xschem/%.sch xschem/downconverter.sym $(SIZES) xschem/xschemrc
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	    --tcl 'set undo_type memory; set top_is_subckt 0; source $(SIZES)' \
+	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@! grep -n '^\.subckt\|IS MISSING' $@ || { echo "xschem wrote a subcircuit or lost a symbol in $@"; rm -f $@; exit 1; }
+	@! grep -n '?' $@ || { echo "xschem wrote ? for an attribute it could not evaluate, is a value missing from $(SIZES)?"; rm -f $@; exit 1; }
 
 # ==============================================================================
 # Layouts

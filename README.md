@@ -36,7 +36,7 @@ Each step reads the plan's sizes from `build/PLAN/sizes.*`, which `lagoon size` 
 | Target | Step | Output |
 |---|---|---|
 | size | `lagoon size plans/PLAN.toml --out build/PLAN` | build/PLAN/sizes.json, sizes.tcl, sizes.spice |
-| netlist | xschem in batch mode with sizes.tcl sourced | build/PLAN/netlist/CELL.spice |
+| netlist | xschem in batch mode with sizes.tcl sourced | build/PLAN/netlist/CELL.spice and build/PLAN/bench/BENCH.sp |
 | layout | Magic generator with sizes.tcl sourced, then the KLayout fix step | build/PLAN/gds/CELL.gds |
 | signoff | `signoff run` on signoff/downconverter.toml and signoff/pll.toml | build/signoff/NAME/report.json |
 | test | pytest | |
