@@ -107,7 +107,9 @@ def frame_numbers(control):
         if words[0] == "tran":
             step, stop, settle, maximum = (float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
                                            for word in words[1:])
-            assert step == pytest.approx(5e-12) and maximum == pytest.approx(5e-12)
+            # A whole number of steps, near 5 ps, spans one frame
+            frame = stop - settle
+            assert step == pytest.approx(frame / round(frame / 5e-12), rel=1e-9) and maximum == step
             times.append((stop, settle))
     return times
 

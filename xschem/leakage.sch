@@ -84,7 +84,7 @@ value=".param tone_rf    = 0
 .param tone_image = 0"}
 C {code_shown.sym} 420 0 0 0 {name=CONTROL only_toplevel=true
 value="tcleval(.control
-tran 5p [format %.12gn [expr \{3e9/$frame_freq\}]] [format %.12gn [expr \{2e9/$frame_freq\}]] 5p
+tran [format %.12gp [expr \{1e12/$frame_freq/round(2e11/$frame_freq)\}]] [format %.12gn [expr \{3e9/$frame_freq\}]] [format %.12gn [expr \{2e9/$frame_freq\}]] [format %.12gp [expr \{1e12/$frame_freq/round(2e11/$frame_freq)\}]]
 linearize
 wrdata leakage.txt v(ifp) v(ifn) v(loip)
 .endc
