@@ -50,7 +50,7 @@ The table lists each finding with its failing case, severity, fix and coverage.
      - rppd mismatch alone put the 40 dB mismatch stretch row at even odds.
      - minor
      - Resistor area is sized from the kit mismatch coefficient for a predicted worst of 40 samples of at least 43 dB.
-     - ``tests/test_filter.py`` (test_worst_of_forty_meets_the_target_at_the_narrowest_width). The comparison with the irr_mc figure of signoff waits for the conversion bench (``downconverter:spec:irr*``).
+     - ``tests/test_filter.py`` (test_worst_of_forty_meets_the_target_at_the_narrowest_width) and ``tests/test_prediction.py`` (test_worst_of_forty_against_signoff, a listed miss under ``miss:sizing:irr_mc_prediction``: signoff's extracted worst of 40 is 40.3 to 41.3 dB).
    * - R7
      - At ss, 125 C and 1.08 V, cascoded 40 um by 1 um sources droop 3 to 6 % at the window edges.
      - minor
@@ -65,7 +65,7 @@ The table lists each finding with its failing case, severity, fix and coverage.
      - The image rejection expression is a power ratio, but was read with 20 log10.
      - minor
      - The expression is taken with 10 log10.
-     - ``tests/test_rejection.py``. The comparison with ngspice is not written yet (``planned:sizing:irr_prediction*``).
+     - ``tests/test_rejection.py``, ``tests/test_bench_models.py`` (the conversion bench on an ideal model with 1 degree or 1 % of error) and ``tests/test_prediction.py`` (the predicted figure against the conversion bench).
    * - R10
      - The rotation sense was flipped in both the filter and the mixer order, so for plan b the flips cancelled.
      - minor

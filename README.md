@@ -43,6 +43,8 @@ Each step reads the plan's sizes from `build/PLAN/sizes.*`, which `lagoon size` 
 
 `lagoon characterise` writes the device data in `lagoon/data/sg13g2.json` from ngspice: the switch conductance and gate capacitance, rppd and cap_cmim values at each corner, and the mismatch of rppd, cap_cmim and the sg13_lv_nmos threshold from the kit's mismatch libraries with fixed seeds. The run takes about 25 s on one core. That file is generated and committed, and sizing reads it without running a simulator.
 
+The conversion and leakage benches save the last frame of each transient, and `python3 -m lagoon.measure` turns it into cg_db, irr_db and lo_if_iso_db as the post step that signoff runs after each deck. The sizing method and the predicted figures are in `doc/sizing.rst`, and the measured figures beside them in `doc/downconverter_results.rst`.
+
 ## 4. Open items
 
 Every figure, cell and fault of the specification not yet met or built is a row of `signoff/pending`, which CI prints. No release is cut while it holds a row.
