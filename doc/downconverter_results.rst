@@ -123,4 +123,4 @@ The schematic figures at tt agree with the predictions within 0.2 dB. Extraction
 5. Run time
 ===========
 
-On this machine the whole of ``.ci/run`` with both plans and both configurations was timed with two cores, as Section 11 of the architecture budgets it; the figure is given in the closing note of the change that adds this page. One extracted conversion run (two transients) takes 6.7 to 8.7 s and one leakage run 3.5 to 4.9 s on one core, and signoff shares each run across the binding, mismatch and stretch rows.
+The whole of ``.ci/run`` on a fresh clone, held to two cores with ``taskset -c 0,1``, took 15 min 31 s on 2026-12-21 (1,644 s of processor time). Both plans and both configurations were built and signed off in that run, and pytest took 2 min 38 s of it. The spec check of one plan took 428 s (plan a) with its 43 conversion and 43 leakage runs on the extracted netlist. One extracted conversion run (two transients) takes 6.7 to 8.7 s and one leakage run 3.5 to 4.9 s on one core, and signoff shares each run across the binding, mismatch and stretch rows.
