@@ -19,7 +19,7 @@ LAYOUTS   := $(CELLS:%=$(BUILD)/gds/%.gds)
 CONFIGS   := downconverter pll
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all install size netlist layout signoff test clean
+.PHONY: all install size netlist layout study signoff test clean
 
 # ==============================================================================
 # Default: install, build plan a, sign off
@@ -27,7 +27,7 @@ MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 all: install signoff
 
 install:
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -m pip install --quiet -e '.[test,study]'
 
 # ==============================================================================
 # Sizing
@@ -72,6 +72,14 @@ $(BUILD)/gds/%.gds: layout/%.tcl $(wildcard layout/draw.tcl) layout/fix_gds.py $
 
 # The top cell places the Magic views that the cell generators leave behind
 $(BUILD)/gds/downconverter.gds: $(BUILD)/gds/ring_mixer.gds $(BUILD)/gds/polyphase_filter.gds
+
+# ==============================================================================
+# Filter R and C study
+# ==============================================================================
+study: $(BUILD)/study/rc_study.csv
+
+$(BUILD)/study/rc_study.csv: plans/$(PLAN).toml $(wildcard lagoon/*.py) lagoon/data/sg13g2.json
+	$(PYTHON) -m lagoon study rc --plan $< --out $(BUILD)/study
 
 # ==============================================================================
 # Sign-off

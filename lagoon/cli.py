@@ -7,6 +7,7 @@ import sys
 from . import devices, ngspice, output, plan, sizing, switch
 from . import filter as polyfilter
 from .devices import DATA
+from .study import StudyError
 
 
 def command_size(arguments):
@@ -25,6 +26,19 @@ def command_size(arguments):
           f"C {filter_sizes['capacitance_f'] * 1e15:.1f} fF, R1 {filter_sizes['r1_ohm']:.0f} ohm, "
           f"R2 {filter_sizes['r2_ohm']:.0f} ohm, least IRR {min(predicted['irr_db'].values()):.1f} dB, "
           f"worst of {predicted['mismatch_samples']} {predicted['irr_mismatch_worst_db']:.1f} dB")
+
+
+def command_study(arguments):
+    from . import study
+    frequency_plan = plan.load(arguments.plan)
+    data = devices.load_switch_data(arguments.data)
+    passive = devices.load_passive_data(arguments.data)
+    design = sizing.size(data, passive, frequency_plan)
+    rows = study.table(design)
+    study.write(arguments.out, design, rows)
+    nominal = study.curves(rows)[("resistors", 0)]
+    print(f"{frequency_plan.path}: rc study of {len(rows)} points in {arguments.out}, "
+          f"peak at {study.peak(nominal[0], nominal[1]) / 1e6:.1f} MHz for the nominal filter")
 
 
 def command_characterise(arguments):
@@ -54,6 +68,13 @@ def parser():
     characterise.add_argument("--work", default=None, help="run folder (default: a new temporary one)")
     characterise.set_defaults(run=command_characterise)
 
+    study = commands.add_parser("study", help="image rejection against filter R and C offsets")
+    study.add_argument("kind", choices=["rc"])
+    study.add_argument("--plan", required=True)
+    study.add_argument("--out", required=True)
+    study.add_argument("--data", default=str(DATA))
+    study.set_defaults(run=command_study)
+
     check = commands.add_parser("plan", help="check a frequency plan and print what is derived")
     check.add_argument("plan")
     check.set_defaults(run=command_check)
@@ -68,7 +89,7 @@ def main(argv=None):
         print(f"lagoon: {error}", file=sys.stderr)
         return 2
     except (devices.DeviceDataError, switch.SizingError, polyfilter.FilterError, sizing.DesignError,
-            ngspice.SimulationError) as error:
+            ngspice.SimulationError, StudyError) as error:
         print(f"lagoon: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 
 from . import filter as polyfilter
-from . import sizing, switch
+from . import polyphase, sizing, switch
 
 FILES = ("sizes.json", "sizes.tcl", "sizes.spice")
 
@@ -68,6 +68,8 @@ def describe(plan, design, data, passive):
             "resistor_width_um":    geometry.width_um,
             "r1_length_um":         geometry.r1_length_um,
             "r2_length_um":         geometry.r2_length_um,
+            "resistor_lengths_um":  {name: (geometry.r1_length_um if name.startswith("R1") else geometry.r2_length_um)
+                                     for name in polyphase.RESISTORS},
             "rc_factor":            {name: {"r1": r1, "r2": r2, "c": c}
                                      for name, (r1, r2, c) in filter_sizes.factors.items()},
             "parasitic_allowance_f": polyfilter.PARASITIC_F,
@@ -128,6 +130,8 @@ def _size_rows(description):
         ("filter_r1_length",  filter_sizes["r1_length_um"],      "u"),
         ("filter_r2_width",   filter_sizes["resistor_width_um"], "u"),
         ("filter_r2_length",  filter_sizes["r2_length_um"],      "u"),
+        *((f"filter_r{stage}_length_{phase}", filter_sizes["resistor_lengths_um"][f"R{stage}_{phase}"], "u")
+          for stage in (1, 2) for phase in range(4)),
         ("filter_cap_width",  filter_sizes["cap_width_um"],      "u"),
         ("filter_cap_length", filter_sizes["cap_length_um"],     "u"),
         ("return_width",      top["return_width_um"],            "u"),
