@@ -9,9 +9,14 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # ==============================================================================
 # Sizes
 # ==============================================================================
-read_sizes polyphase_filter.tcl {filter_r1_width filter_r1_length
-                                 filter_r2_width filter_r2_length
-                                 filter_cap_width filter_cap_length}
+set phases {0 1 2 3}
+set size_names {filter_r1_width filter_r2_width filter_cap_width filter_cap_length}
+foreach stage {r1 r2} {
+    foreach phase $phases {
+        lappend size_names filter_${stage}_length_$phase
+    }
+}
+read_sizes polyphase_filter.tcl $size_names
 
 # Device sizes are rounded to 10 nm so that every half size stays on the
 # 5 nm grid.  That is at most 1% at the narrowest resistor.
@@ -19,11 +24,13 @@ proc snap {value} {
     return [expr {round(100.0 * $value) / 100.0}]
 }
 set r1_width      [snap $sizes::filter_r1_width]
-set r1_length     [snap $sizes::filter_r1_length]
 set r2_width      [snap $sizes::filter_r2_width]
-set r2_length     [snap $sizes::filter_r2_length]
 set cap_width     [snap $sizes::filter_cap_width]
 set cap_length    [snap $sizes::filter_cap_length]
+foreach phase $phases {
+    lappend r1_lengths [snap [set sizes::filter_r1_length_$phase]]
+    lappend r2_lengths [snap [set sizes::filter_r2_length_$phase]]
+}
 
 # Routing widths and gaps
 set ring_width    0.8
@@ -72,14 +79,43 @@ proc turned {turns x0 y0 x1 y1} {
     return [list $x0 $y0 $x1 $y1]
 }
 
+# One cell name per distinct value of a list.  The value that most entries
+# share keeps the plain name, and any other takes the index of its first
+# entry as a suffix.  lsort is a stable merge sort, so a tie goes to the
+# value that comes first.
+proc variant_names {base values} {
+    set counts [dict create]
+    foreach value $values {
+        dict incr counts $value
+    }
+    set ranked {}
+    dict for {value count} $counts {
+        lappend ranked [list $value $count]
+    }
+    set names [dict create]
+    foreach pair [lsort -integer -decreasing -index 1 $ranked] {
+        set value [lindex $pair 0]
+        if {[dict size $names] == 0} {
+            dict set names $value $base
+        } else {
+            dict set names $value ${base}_[lsearch -exact $values $value]
+        }
+    }
+    return $names
+}
+
 # ==============================================================================
 # Device cells
 # ==============================================================================
-# Resistors stay straight, with bar 0 for CntB.h1.
-device_cell polyphase_filter_r1 rppd [list \
-    w $r1_width l $r1_length bar 0 guard 1 doports 0]
-device_cell polyphase_filter_r2 rppd [list \
-    w $r2_width l $r2_length bar 0 guard 1 doports 0]
+# Resistors stay straight, with bar 0 for CntB.h1.  Each stage has one
+# cell per distinct length.
+set r1_cells [variant_names polyphase_filter_r1 $r1_lengths]
+set r2_cells [variant_names polyphase_filter_r2 $r2_lengths]
+foreach {cells width} [list $r1_cells $r1_width $r2_cells $r2_width] {
+    dict for {length cell} $cells {
+        device_cell $cell rppd [list w $width l $length bar 0 guard 1 doports 0]
+    }
+}
 
 # A guard ring would turn the capacitor into a cap_rfcmim.
 device_cell polyphase_filter_cap cap_cmim [list \
@@ -92,10 +128,8 @@ device_cell polyphase_filter_cap cap_cmim [list \
 # resistor body sideways and 1.17 um past its ends, with the Metal2
 # terminal pads centred 0.24 um past the ends.  The bottom plate reaches
 # 0.6 um past the MIM and the top plate stops 0.2 um inside it.
-foreach {name width length} [list r1 $r1_width $r1_length r2 $r2_width $r2_length] {
+foreach {name width} [list r1 $r1_width r2 $r2_width] {
     set half_x($name)   [expr {$width / 2.0 + 0.74}]
-    set half_y($name)   [expr {$length / 2.0 + 1.17}]
-    set terminal($name) [expr {$length / 2.0 + 0.24}]
     set ring_x($name)   [expr {$width / 2.0 + 0.54}]
     set pad_x($name)    [expr {$width / 2.0 - 0.07}]
 }
@@ -109,7 +143,7 @@ set top_plate_y   [expr {$cap_length / 2.0 - 0.2}]
 # ==============================================================================
 # One slice is drawn in the south-east quadrant with its pins on the east
 # edge.  IN and MID leave it through the north edge (the positive x axis).
-# The next slice is the same one turned by 90 degrees, so they enter it
+# The next slice is drawn alike and turned by 90 degrees, so they enter it
 # through its west edge (the negative y axis) at the same distance from
 # the centre.  That distance is the height of the capacitor each one feeds
 # there, C1 for IN and C2 for MID.
@@ -118,6 +152,8 @@ set c2_y          [expr {-$corner - $plate_y}]
 set c1_y          [expr {$c2_y - 2.0 * $plate_y - $cap_gap}]
 set mid_exit      [expr {-$c2_y}]
 set in_exit       [expr {-$c1_y}]
+set channel_low   [expr {$channel_y - $wire_half}]
+set channel_high  [expr {$channel_y + $wire_half}]
 
 # Columns, west to east
 set riser_x       [expr {$cap_x + $plate_x + $riser_gap + $stack_half}]
@@ -127,14 +163,27 @@ set r1_x          [expr {max($riser_x + $stack_half + $column_gap + $half_x(r1),
                              $mid_exit + $wire_half + $column_gap + $line_half)}]
 set r2_x          [expr {$r1_x + $half_x(r1) + $column_gap + $half_x(r2)}]
 
-# Resistor tops line up under the channel
-set r1_y          [expr {-$corner - $half_y(r1)}]
-set r2_y          [expr {-$corner - $half_y(r2)}]
-set in_y          [expr {$r1_y + $terminal(r1)}]
-set out_y         [expr {$r2_y + $terminal(r2)}]
-set r1_bottom     [expr {$r1_y - $terminal(r1)}]
-set r2_bottom     [expr {$r2_y - $terminal(r2)}]
-set riser_bottom  [expr {min($r1_bottom, $r2_bottom, $c1_y) - $stack_half}]
+# Resistor tops line up under the channel, so IN and OUT leave every slice
+# at the same height and only the resistor bottoms follow the lengths.
+proc resistor_rows {r1_length r2_length} {
+    global corner c1_y stack_half half_y terminal
+    global r1_y r2_y in_y out_y r1_bottom r2_bottom riser_bottom
+    foreach {name length} [list r1 $r1_length r2 $r2_length] {
+        set half_y($name)   [expr {$length / 2.0 + 1.17}]
+        set terminal($name) [expr {$length / 2.0 + 0.24}]
+    }
+    set r1_y          [expr {-$corner - $half_y(r1)}]
+    set r2_y          [expr {-$corner - $half_y(r2)}]
+    set in_y          [expr {$r1_y + $terminal(r1)}]
+    set out_y         [expr {$r2_y + $terminal(r2)}]
+    set r1_bottom     [expr {$r1_y - $terminal(r1)}]
+    set r2_bottom     [expr {$r2_y - $terminal(r2)}]
+    set riser_bottom  [expr {min($r1_bottom, $r2_bottom, $c1_y) - $stack_half}]
+}
+
+# Every slice is drawn in the frame of the longest resistors of any phase,
+# so the cell stays square and the slices still meet at their edges.
+resistor_rows [tcl::mathfunc::max {*}$r1_lengths] [tcl::mathfunc::max {*}$r2_lengths]
 
 # The OUT strap keeps to the top plate's height where it leaves C2 (MIM.e).
 set strap_top     [expr {$c2_y + $top_plate_y}]
@@ -153,76 +202,84 @@ set inner_edge    [expr {$ring_edge - $ring_width}]
 # ==============================================================================
 # Slice
 # ==============================================================================
-cellname create polyphase_filter_slice
-load polyphase_filter_slice
-
-# ------------------------------------------------------------------------------
-# Devices
-# ------------------------------------------------------------------------------
-place polyphase_filter_cap $cap_x $c2_y
-place polyphase_filter_cap $cap_x $c1_y
-place polyphase_filter_r1  $r1_x  $r1_y
-place polyphase_filter_r2  $r2_x  $r2_y
-
-# ------------------------------------------------------------------------------
-# Entries from the previous slice
-# ------------------------------------------------------------------------------
-# IN of the previous phase on Metal4 to the C1 bottom plate, MID on Metal3
-# to the C2 bottom plate
-foreach {layer y} [list 4 $c1_y 3 $c2_y] {
-    rect m$layer 0 [expr {$y - $wire_half}] [expr {$entry_x + $stack_half}] [expr {$y + $wire_half}]
-    stack $entry_x $y $stack_half $layer 5
-    rect m5 [expr {$entry_x - $stack_half}] [expr {$y - $stack_half}] \
-            [expr {$cap_x - $plate_x + 1.0}] [expr {$y + $stack_half}]
+# Phases with the same pair of lengths share one slice cell
+foreach r1_length $r1_lengths r2_length $r2_lengths {
+    lappend slice_lengths [list $r1_length $r2_length]
 }
+set slice_cells [variant_names polyphase_filter_slice $slice_lengths]
 
-# ------------------------------------------------------------------------------
-# IN: Metal4 along the channel from the pin to R1 and the exit
-# ------------------------------------------------------------------------------
-set channel_low  [expr {$channel_y - $wire_half}]
-set channel_high [expr {$channel_y + $wire_half}]
-rect m4 [expr {min($in_exit, $r1_x) - $wire_half}] $channel_low $edge $channel_high
-rect m4 [expr {$in_exit - $wire_half}] $channel_low [expr {$in_exit + $wire_half}] 0
+dict for {lengths cell} $slice_cells {
+    lassign $lengths r1_length r2_length
+    resistor_rows $r1_length $r2_length
+    cellname create $cell
+    load $cell
 
-terminal_via $r1_x $in_y $r1_width
-rect m3   [expr {$r1_x - $line_half}] [expr {$in_y - 0.2}] [expr {$r1_x + $line_half}] $channel_high
-rect via3 [expr {$r1_x - $line_half + 0.1}] [expr {$channel_low + 0.1}] \
-          [expr {$r1_x + $line_half - 0.1}] [expr {$channel_high - 0.1}]
+    # --------------------------------------------------------------------------
+    # Devices
+    # --------------------------------------------------------------------------
+    place polyphase_filter_cap $cap_x $c2_y
+    place polyphase_filter_cap $cap_x $c1_y
+    place [dict get $r1_cells $r1_length] $r1_x $r1_y
+    place [dict get $r2_cells $r2_length] $r2_x $r2_y
 
-# ------------------------------------------------------------------------------
-# MID: resistor bottoms, C1 top plate, riser and exit on Metal3
-# ------------------------------------------------------------------------------
-foreach {name x y} [list r1 $r1_x $r1_bottom r2 $r2_x $r2_bottom] {
-    rect m2   [expr {$riser_x - $line_half}] [expr {$y - 0.185}] \
-              [expr {$x + $pad_x($name)}] [expr {$y + 0.185}]
-    rect via2 [expr {$riser_x - 0.1}] [expr {$y - 0.1}] [expr {$riser_x + 0.1}] [expr {$y + 0.1}]
-}
-rect m3 [expr {$riser_x - $line_half}] $riser_bottom [expr {$riser_x + $line_half}] $channel_high
-rect m3 [expr {min($mid_exit - $wire_half, $riser_x - $line_half)}] $channel_low \
-        [expr {max($mid_exit + $wire_half, $riser_x + $line_half)}] $channel_high
-rect m3 [expr {$mid_exit - $wire_half}] $channel_low [expr {$mid_exit + $wire_half}] 0
+    # --------------------------------------------------------------------------
+    # Entries from the previous slice
+    # --------------------------------------------------------------------------
+    # IN of the previous phase on Metal4 to the C1 bottom plate, MID on Metal3
+    # to the C2 bottom plate
+    foreach {layer y} [list 4 $c1_y 3 $c2_y] {
+        rect m$layer 0 [expr {$y - $wire_half}] [expr {$entry_x + $stack_half}] [expr {$y + $wire_half}]
+        stack $entry_x $y $stack_half $layer 5
+        rect m5 [expr {$entry_x - $stack_half}] [expr {$y - $stack_half}] \
+                [expr {$cap_x - $plate_x + 1.0}] [expr {$y + $stack_half}]
+    }
 
-top_stack $riser_x $c1_y 3
-rect m6 [expr {$cap_x + $top_plate_x - 1.0}] [expr {$c1_y - $top_half}] \
-        [expr {$riser_x + $top_half}]      [expr {$c1_y + $top_half}]
+    # --------------------------------------------------------------------------
+    # IN: Metal4 along the channel from the pin to R1 and the exit
+    # --------------------------------------------------------------------------
+    rect m4 [expr {min($in_exit, $r1_x) - $wire_half}] $channel_low $edge $channel_high
+    rect m4 [expr {$in_exit - $wire_half}] $channel_low [expr {$in_exit + $wire_half}] 0
 
-# ------------------------------------------------------------------------------
-# OUT: R2 top to the C2 top plate on TopMetal1 and to the pin on Metal3
-# ------------------------------------------------------------------------------
-terminal_via $r2_x $out_y $r2_width
-top_stack $r2_x $out_y 3
-rect m6 [expr {$cap_x + $top_plate_x - 1.0}] $strap_bottom [expr {$r2_x + $top_half}] $strap_top
-rect m3 $r2_x [expr {$out_y - $wire_half}] $edge [expr {$out_y + $wire_half}]
+    terminal_via $r1_x $in_y $r1_width
+    rect m3   [expr {$r1_x - $line_half}] [expr {$in_y - 0.2}] [expr {$r1_x + $line_half}] $channel_high
+    rect via3 [expr {$r1_x - $line_half + 0.1}] [expr {$channel_low + 0.1}] \
+              [expr {$r1_x + $line_half - 0.1}] [expr {$channel_high - 0.1}]
 
-# ------------------------------------------------------------------------------
-# Substrate straps
-# ------------------------------------------------------------------------------
-# Metal1 from each resistor guard ring to the next and on to the cell ring
-set strap_y [expr {-$corner - min($half_y(r1), $half_y(r2))}]
-foreach {x0 x1} [list \
-    [expr {$r1_x + $ring_x(r1)}] [expr {$r2_x - $ring_x(r2)}] \
-    [expr {$r2_x + $ring_x(r2)}] [expr {$inner_edge + 0.1}]] {
-    rect m1 $x0 [expr {$strap_y - $strap_width / 2.0}] $x1 [expr {$strap_y + $strap_width / 2.0}]
+    # --------------------------------------------------------------------------
+    # MID: resistor bottoms, C1 top plate, riser and exit on Metal3
+    # --------------------------------------------------------------------------
+    foreach {name x y} [list r1 $r1_x $r1_bottom r2 $r2_x $r2_bottom] {
+        rect m2   [expr {$riser_x - $line_half}] [expr {$y - 0.185}] \
+                  [expr {$x + $pad_x($name)}] [expr {$y + 0.185}]
+        rect via2 [expr {$riser_x - 0.1}] [expr {$y - 0.1}] [expr {$riser_x + 0.1}] [expr {$y + 0.1}]
+    }
+    rect m3 [expr {$riser_x - $line_half}] $riser_bottom [expr {$riser_x + $line_half}] $channel_high
+    rect m3 [expr {min($mid_exit - $wire_half, $riser_x - $line_half)}] $channel_low \
+            [expr {max($mid_exit + $wire_half, $riser_x + $line_half)}] $channel_high
+    rect m3 [expr {$mid_exit - $wire_half}] $channel_low [expr {$mid_exit + $wire_half}] 0
+
+    top_stack $riser_x $c1_y 3
+    rect m6 [expr {$cap_x + $top_plate_x - 1.0}] [expr {$c1_y - $top_half}] \
+            [expr {$riser_x + $top_half}]      [expr {$c1_y + $top_half}]
+
+    # --------------------------------------------------------------------------
+    # OUT: R2 top to the C2 top plate on TopMetal1 and to the pin on Metal3
+    # --------------------------------------------------------------------------
+    terminal_via $r2_x $out_y $r2_width
+    top_stack $r2_x $out_y 3
+    rect m6 [expr {$cap_x + $top_plate_x - 1.0}] $strap_bottom [expr {$r2_x + $top_half}] $strap_top
+    rect m3 $r2_x [expr {$out_y - $wire_half}] $edge [expr {$out_y + $wire_half}]
+
+    # --------------------------------------------------------------------------
+    # Substrate straps
+    # --------------------------------------------------------------------------
+    # Metal1 from each resistor guard ring to the next and on to the cell ring
+    set strap_y [expr {-$corner - min($half_y(r1), $half_y(r2))}]
+    foreach {x0 x1} [list \
+        [expr {$r1_x + $ring_x(r1)}] [expr {$r2_x - $ring_x(r2)}] \
+        [expr {$r2_x + $ring_x(r2)}] [expr {$inner_edge + 0.1}]] {
+        rect m1 $x0 [expr {$strap_y - $strap_width / 2.0}] $x1 [expr {$strap_y + $strap_width / 2.0}]
+    }
 }
 
 # ==============================================================================
@@ -231,8 +288,10 @@ foreach {x0 x1} [list \
 cellname create polyphase_filter
 load polyphase_filter
 
+# Magic turns a cell clockwise, so orientation 90 holds phase 3.
 foreach turns {0 1 2 3} {
-    place polyphase_filter_slice 0 0 [expr {90 * $turns}]
+    set phase [expr {(4 - $turns) % 4}]
+    place [dict get $slice_cells [lindex $slice_lengths $phase]] 0 0 [expr {90 * $turns}]
 }
 guard_ring [expr {-$ring_edge}] [expr {-$ring_edge}] $ring_edge $ring_edge $ring_width
 

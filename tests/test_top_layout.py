@@ -22,9 +22,7 @@ SIZES = {
     "bias_width":        0.5,
     "bias_length":       3.0,
     "filter_r1_width":   1.5,
-    "filter_r1_length":  17.0,
     "filter_r2_width":   1.5,
-    "filter_r2_length":  10.0,
     "filter_cap_width":  12.3,
     "filter_cap_length": 12.3,
     "return_width":      0.5,
@@ -32,6 +30,9 @@ SIZES = {
     "dummy_width":       5.7,
     "dummy_length":      5.7,
 }
+for phase in range(4):
+    SIZES[f"filter_r1_length_{phase}"] = 17.0
+    SIZES[f"filter_r2_length_{phase}"] = 10.0
 
 
 def write_sizes(path, **extra):
