@@ -14,18 +14,30 @@ MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "li
                        "ihp-sg13g2.magicrc")
 GENERATOR = ROOT / "layout" / "polyphase_filter.tcl"
 
-# Provisional sizes of both plans, and a corner of the sizing range
+PHASES = range(4)
+
+
+def filter_sizes(r1_width, r1_length, r2_width, r2_length, cap_side, **lengths):
+    sizes = {"filter_r1_width":   r1_width,
+             "filter_r2_width":   r2_width,
+             "filter_cap_width":  cap_side,
+             "filter_cap_length": cap_side}
+    for phase in PHASES:
+        sizes[f"filter_r1_length_{phase}"] = r1_length
+        sizes[f"filter_r2_length_{phase}"] = r2_length
+    sizes.update(lengths)
+    return sizes
+
+
+# Provisional sizes of both plans, a corner of the sizing range, and plan a
+# with R1 of phase 1 about 30 % long (the planted fault)
 SIZES = {
-    "plan_a": {"filter_r1_width": 1.5, "filter_r1_length": 17.0,
-               "filter_r2_width": 1.5, "filter_r2_length": 10.0,
-               "filter_cap_width": 12.3, "filter_cap_length": 12.3},
-    "plan_b": {"filter_r1_width": 1.5, "filter_r1_length": 26.0,
-               "filter_r2_width": 1.5, "filter_r2_length": 15.0,
-               "filter_cap_width": 12.3, "filter_cap_length": 12.3},
-    "corner": {"filter_r1_width": 3.0, "filter_r1_length": 35.0,
-               "filter_r2_width": 3.0, "filter_r2_length": 35.0,
-               "filter_cap_width": 20.0, "filter_cap_length": 20.0},
+    "plan_a": filter_sizes(1.5, 17.0,  1.5, 10.0,  12.3),
+    "plan_b": filter_sizes(1.5, 26.0,  1.5, 15.0,  12.3),
+    "corner": filter_sizes(3.0, 35.0,  3.0, 35.0,  20.0),
+    "fault":  filter_sizes(1.5, 11.51, 1.5, 15.61, 12.23, filter_r1_length_1=15.2),
 }
+FAULT_NORMAL = filter_sizes(1.5, 11.51, 1.5, 15.61, 12.23)
 
 # Phase k sits on this side, a quarter turn counter-clockwise per phase
 SIDES = ["east", "north", "west", "south"]
@@ -33,11 +45,17 @@ SIDES = ["east", "north", "west", "south"]
 # Pin layers: label text on datatype 25, drawn metal on datatype 0
 IN_LAYER  = 50
 OUT_LAYER = 30
+POLYRES   = (128, 0)
+
+
+def write_sizes(folder, sizes):
+    sizes_file = folder / "sizes.tcl"
+    sizes_file.write_text("".join(f"set {name} {value}\n" for name, value in sizes.items()))
+    return sizes_file
 
 
 def run_generator(folder, sizes):
-    sizes_file = folder / "sizes.tcl"
-    sizes_file.write_text("".join(f"set {name} {value}\n" for name, value in sizes.items()))
+    sizes_file = write_sizes(folder, sizes)
     gds = folder / "polyphase_filter.gds"
     environment = dict(os.environ, SIZES=str(sizes_file), GDS_OUT=str(gds))
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, str(GENERATOR)],
@@ -59,21 +77,43 @@ def test_generator_needs_every_filter_size(tmp_path, missing):
     assert not gds.exists()
 
 
+# The common lengths of earlier sizes files are not read in place of the
+# per-resistor ones.
+def test_generator_ignores_common_lengths(tmp_path):
+    sizes = {name: value for name, value in SIZES["plan_a"].items() if "_length_" not in name}
+    sizes.update(filter_r1_length=17.0, filter_r2_length=10.0)
+    result, gds = run_generator(tmp_path, sizes)
+    assert result.returncode != 0
+    assert "does not set filter_r1_length_0" in result.stderr + result.stdout
+    assert not gds.exists()
+
+
 # ==============================================================================
 # Built layout
 # ==============================================================================
-@pytest.fixture(scope="module", params=sorted(SIZES))
-def layout(request, tmp_path_factory):
-    folder = tmp_path_factory.mktemp(request.param)
-    result, raw = run_generator(folder, SIZES[request.param])
-    assert result.returncode == 0, result.stderr
-    fixed = folder / "fixed.gds"
-    step = subprocess.run([PYTHON, str(ROOT / "layout" / "fix_gds.py"), str(raw), str(fixed)],
-                          capture_output=True, text=True)
-    assert step.returncode == 0, step.stderr
-    loaded = db.Layout()
-    loaded.read(str(fixed))
-    return loaded
+# Each case is built once and shared by every test of the module
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    layouts = {}
+
+    def run(name):
+        if name not in layouts:
+            folder = tmp_path_factory.mktemp(name)
+            result, raw = run_generator(folder, SIZES[name])
+            assert result.returncode == 0, result.stderr
+            fixed = folder / "fixed.gds"
+            step = subprocess.run([PYTHON, str(ROOT / "layout" / "fix_gds.py"), str(raw), str(fixed)],
+                                  capture_output=True, text=True)
+            assert step.returncode == 0, step.stderr
+            layouts[name] = db.Layout()
+            layouts[name].read(str(fixed))
+        return layouts[name]
+    return run
+
+
+@pytest.fixture(params=sorted(SIZES))
+def built(request, build):
+    return SIZES[request.param], build(request.param)
 
 
 def labels(layout, layer):
@@ -98,33 +138,85 @@ def touches_side(box, outline, side):
             "south": box.bottom == outline.bottom}[side]
 
 
-def test_cell_is_centred(layout):
-    assert layout.top_cell().bbox().center() == db.Point(0, 0)
+def slices(layout):
+    return [instance for instance in layout.top_cell().each_inst()
+            if instance.cell.name.startswith("polyphase_filter_slice")]
 
 
-def test_slices_turn_about_the_centre(layout):
-    top = layout.top_cell()
-    slices = [instance for instance in top.each_inst()
-              if instance.cell.name == "polyphase_filter_slice"]
-    assert len(slices) == 4
-    assert sorted(instance.trans.rot for instance in slices) == [0, 1, 2, 3]
-    for instance in slices:
+# Drawn rppd body lengths in um, keyed by (stage, phase).  Each slice holds
+# R1 west of R2, and the slice turned by k quarter turns is phase k.
+def resistor_lengths(layout):
+    polyres = layout.layer(*POLYRES)
+    lengths = {}
+    for instance in slices(layout):
+        bodies = []
+        for child in instance.cell.each_inst():
+            for shape in child.cell.shapes(polyres).each():
+                bodies.append(shape.bbox().transformed(child.trans))
+        assert len(bodies) == 2
+        bodies.sort(key=lambda box: box.center().x)
+        for stage, body in zip((1, 2), bodies):
+            lengths[(stage, instance.trans.rot)] = body.height() * layout.dbu
+    return lengths
+
+
+def test_cell_is_square_and_centred(built):
+    sizes, layout = built
+    outline = layout.top_cell().bbox()
+    assert outline.center() == db.Point(0, 0)
+    assert outline.width() == outline.height()
+
+
+def test_slices_turn_about_the_centre(built):
+    sizes, layout = built
+    found = slices(layout)
+    assert len(found) == 4
+    assert sorted(instance.trans.rot for instance in found) == [0, 1, 2, 3]
+    for instance in found:
         assert not instance.trans.is_mirror()
         assert instance.trans.disp == db.Vector(0, 0)
 
 
+# Equal phases keep one slice cell placed four times
+def test_one_slice_cell_per_length_pair(built):
+    sizes, layout = built
+    pairs = {(sizes[f"filter_r1_length_{phase}"], sizes[f"filter_r2_length_{phase}"]) for phase in PHASES}
+    cells = {instance.cell.name for instance in slices(layout)}
+    assert len(cells) == len(pairs)
+    if len(pairs) == 1:
+        assert cells == {"polyphase_filter_slice"}
+
+
+def test_resistor_lengths_follow_sizes(built):
+    sizes, layout = built
+    lengths = resistor_lengths(layout)
+    assert sorted(lengths) == [(stage, phase) for stage in (1, 2) for phase in PHASES]
+    for (stage, phase), length in lengths.items():
+        assert length == pytest.approx(sizes[f"filter_r{stage}_length_{phase}"], abs=0.005)
+
+
 @pytest.mark.parametrize("prefix, layer", [("IN", IN_LAYER), ("OUT", OUT_LAYER)])
-def test_pins_sit_on_their_phase_side(layout, prefix, layer):
+def test_pins_sit_on_their_phase_side(built, prefix, layer):
+    sizes, layout = built
     top = layout.top_cell()
     outline = top.bbox()
     found = labels(layout, layer)
     metal = [box.bbox() for box in db.Region(top.shapes(layout.layer(layer, 0))).each()]
-    slices = {instance.trans.rot: instance.bbox() for instance in top.each_inst()
-              if instance.cell.name == "polyphase_filter_slice"}
+    boxes = {instance.trans.rot: instance.bbox() for instance in slices(layout)}
     for phase, side in enumerate(SIDES):
         point = found[f"{prefix}{phase}"]
         assert side_of(point) == side
-        assert slices[phase].contains(point)
+        assert boxes[phase].contains(point)
         under = [box for box in metal if box.contains(point)]
         assert under, f"{prefix}{phase} is not on drawn metal"
         assert any(touches_side(box, outline, side) for box in under)
+
+
+# ==============================================================================
+# Planted fault
+# ==============================================================================
+def test_fault_lengthens_one_resistor(build):
+    lengths = resistor_lengths(build("fault"))
+    changed = {key: length for key, length in lengths.items()
+               if length != pytest.approx(FAULT_NORMAL[f"filter_r{key[0]}_length_{key[1]}"], abs=0.005)}
+    assert changed == {(1, 1): pytest.approx(15.2, abs=0.005)}
