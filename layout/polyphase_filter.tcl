@@ -253,6 +253,17 @@ dict for {lengths cell} $slice_cells {
                   [expr {$x + $pad_x($name)}] [expr {$y + 0.185}]
         rect via2 [expr {$riser_x - 0.1}] [expr {$y - 0.1}] [expr {$riser_x + 0.1}] [expr {$y + 0.1}]
     }
+
+    # Resistor bottoms less than a strap and a Metal2 space apart (M2.b)
+    # have their straps joined up to R1 and one Via2 area across both.
+    # Both are MID.  This happens where one resistor of a phase is long.
+    set low  [expr {min($r1_bottom, $r2_bottom)}]
+    set high [expr {max($r1_bottom, $r2_bottom)}]
+    if {$high - $low < 0.37 + 0.21} {
+        rect m2   [expr {$riser_x - $line_half}] [expr {$low - 0.185}] \
+                  [expr {$r1_x + $pad_x(r1)}] [expr {$high + 0.185}]
+        rect via2 [expr {$riser_x - 0.1}] [expr {$low - 0.1}] [expr {$riser_x + 0.1}] [expr {$high + 0.1}]
+    }
     rect m3 [expr {$riser_x - $line_half}] $riser_bottom [expr {$riser_x + $line_half}] $channel_high
     rect m3 [expr {min($mid_exit - $wire_half, $riser_x - $line_half)}] $channel_low \
             [expr {max($mid_exit + $wire_half, $riser_x + $line_half)}] $channel_high
