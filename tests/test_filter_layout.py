@@ -45,7 +45,9 @@ SIDES = ["east", "north", "west", "south"]
 # Pin layers: label text on datatype 25, drawn metal on datatype 0
 IN_LAYER  = 50
 OUT_LAYER = 30
-POLYRES   = (128, 0)
+
+# rppd body
+POLYRES = (128, 0)
 
 
 def write_sizes(folder, sizes):
@@ -79,7 +81,7 @@ def test_generator_needs_every_filter_size(tmp_path, missing):
 
 # The common lengths of earlier sizes files are not read in place of the
 # per-resistor ones.
-def test_generator_ignores_common_lengths(tmp_path):
+def test_generator_does_not_fall_back_to_common_lengths(tmp_path):
     sizes = {name: value for name, value in SIZES["plan_a"].items() if "_length_" not in name}
     sizes.update(filter_r1_length=17.0, filter_r2_length=10.0)
     result, gds = run_generator(tmp_path, sizes)
