@@ -25,7 +25,7 @@ The table lists each finding with its failing case, severity, fix and coverage.
      - One filter resistor 30 % too large does not reliably break the irr row. A second-stage resistor leaves 37 to 58 dB, the best first-stage one only 28 to 30 dB at ss, and lengthening an rppd by 30 % raises it by only 27 % because of its heads.
      - serious
      - The tool predicts the faulted image rejection for all eight resistors at every corner and names the worst. The fault raises that resistor by 30 % with its heads. Among pole orders with the same nominal minimum the one with the deeper fault is taken. The source impedance is held at most 0.1 R1. The second fault against irr_mc was withdrawn by R13. The filter is never retuned to catch the fault.
-     - ``tests/test_filter.py`` (test_named_fault_is_a_decibel_below_the_limit, test_pole_order_pick, test_source_within_a_tenth_of_r1). The ``[[fault]]`` entry is not written yet (``planned:downconverter:fault_r30*``).
+     - ``tests/test_filter.py`` (test_named_fault_is_a_decibel_below_the_limit, test_pole_order_pick, test_source_within_a_tenth_of_r1), the ``[[fault]]`` entry filter_resistor_30 of ``signoff/downconverter.toml`` (caught by spec:irr at ss for both plans), and ``tests/test_fault.py`` (the patch raises only the named resistor, and signoff's figure lies within 2 dB of the prediction).
    * - R2
      - Plan b ran in CI from the start, but both plans shared one report folder and no pending row could be narrowed to one plan.
      - serious
@@ -100,7 +100,7 @@ The first cell showed that the switch rule could not size every plan in range. T
      - A fault against irr_mc is not caught, because the deepest fault at tt stays within 1 dB of the limit.
      - serious
      - The fault is planted against the irr row only, on the resistor named over all corners. The tt case is predicted and kept as a listed miss.
-     - ``tests/test_filter.py`` (test_named_fault_is_a_decibel_below_the_limit, and test_tt_fault_is_a_decibel_below_the_limit under ``miss:sizing:fault_tt``).
+     - ``tests/test_filter.py`` (test_named_fault_is_a_decibel_below_the_limit, and test_tt_fault_is_a_decibel_below_the_limit under ``miss:sizing:fault_tt``), the ``[[fault]]`` entry against spec:irr, and ``tests/test_fault.py``.
    * - R14
      - At a 600 MHz IF and a 6 GHz LO the coupling capacitors fill most of the area budget.
      - minor

@@ -119,6 +119,8 @@ The tool predicts the image rejection with each of the eight filter resistors 30
 
 The tt case stays within 1 dB of the 30 dB limit, so a fault against the mismatch row would not be caught. It is kept as the listed miss ``miss:sizing:fault_tt``.
 
+The fault is planted by the ``[[fault]]`` entry filter_resistor_30 of ``signoff/downconverter.toml``. Its patch (``tests/faults/filter_resistor_30.patch``) makes the tool draw R1_1 at 15.05 um for plan a and 19.65 um for plan b, 30.0 % above the drawn resistance with its heads, and the build remakes the sizes, netlists and layouts. In ``signoff run`` of downconverter-a and downconverter-b on 2026-12-21 the irr row caught it at ss with 28.84 dB (plan a) and 28.60 dB (plan b) on the extracted netlists, against 28.68 and 28.63 dB predicted. At tt the faulted design measured 31.84 and 31.69 dB, against 31.82 and 31.78 dB predicted.
+
 6. Model limits
 ===============
 

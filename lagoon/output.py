@@ -127,9 +127,7 @@ def _size_rows(description):
         ("bias_width",        mixer["bias_width_um"],            "u"),
         ("bias_length",       mixer["bias_length_um"],           "u"),
         ("filter_r1_width",   filter_sizes["resistor_width_um"], "u"),
-        ("filter_r1_length",  filter_sizes["r1_length_um"],      "u"),
         ("filter_r2_width",   filter_sizes["resistor_width_um"], "u"),
-        ("filter_r2_length",  filter_sizes["r2_length_um"],      "u"),
         *((f"filter_r{stage}_length_{phase}", filter_sizes["resistor_lengths_um"][f"R{stage}_{phase}"], "u")
           for stage in (1, 2) for phase in range(4)),
         ("filter_cap_width",  filter_sizes["cap_width_um"],      "u"),

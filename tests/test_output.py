@@ -33,8 +33,10 @@ def test_size_writes_three_consistent_files(run_lagoon, tmp_path, name, side):
     assert float(tcl["coupling_width"]) == mixer["coupling_width_um"]
     assert float(tcl["bias_length"]) == mixer["bias_length_um"]
     filter_sizes = described["polyphase_filter"]
-    assert float(tcl["filter_r1_length"]) == filter_sizes["r1_length_um"]
-    assert float(tcl["filter_r2_length"]) == filter_sizes["r2_length_um"]
+    for phase in range(4):
+        assert float(tcl[f"filter_r1_length_{phase}"]) == filter_sizes["r1_length_um"]
+        assert float(tcl[f"filter_r2_length_{phase}"]) == filter_sizes["r2_length_um"]
+    assert "filter_r1_length" not in tcl
     assert float(tcl["filter_cap_width"]) == filter_sizes["cap_width_um"]
     assert int(tcl["q_swap"]) == (side == "swapped")
     assert int(tcl["coupling_count"]) == mixer["coupling_count"]

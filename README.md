@@ -43,7 +43,7 @@ Each step reads the plan's sizes from `build/PLAN/sizes.*`, which `lagoon size` 
 
 `lagoon characterise` writes the device data in `lagoon/data/sg13g2.json` from ngspice: the switch conductance and gate capacitance, rppd and cap_cmim values at each corner, and the mismatch of rppd, cap_cmim and the sg13_lv_nmos threshold from the kit's mismatch libraries with fixed seeds. The run takes about 25 s on one core. That file is generated and committed, and sizing reads it without running a simulator.
 
-The conversion and leakage benches save the last frame of each transient, and `python3 -m lagoon.measure` turns it into cg_db, irr_db and lo_if_iso_db as the post step that signoff runs after each deck. The sizing method and the predicted figures are in `doc/sizing.rst`, and the measured figures beside them in `doc/downconverter_results.rst`.
+The conversion and leakage benches save the last frame of each transient, and `python3 -m lagoon.measure` turns it into cg_db, irr_db and lo_if_iso_db as the post step that signoff runs after each deck. The sizing method and the predicted figures are in `doc/sizing.rst`, and the measured figures beside them in `doc/downconverter_results.rst`. `make study` runs `lagoon study rc`, which writes image rejection against filter R and C offsets to `build/PLAN/study` (`doc/rc_study.rst`); it needs matplotlib, which `make install` adds.
 
 ## 4. Open items
 
