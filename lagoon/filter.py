@@ -8,6 +8,7 @@ import numpy
 import scipy.optimize
 
 from . import polyphase
+from .switch import worst
 from .corners import CORNERS
 
 # ==============================================================================
@@ -36,15 +37,6 @@ ORDERS = ("low_first", "high_first")
 
 class FilterError(Exception):
     pass
-
-
-def worst(values, largest=True):
-    """Name and value of the largest (or least) entry."""
-    if not values:
-        raise FilterError("nothing to pick a worst case from")
-    pick = max if largest else min
-    name = pick(values, key=lambda key: values[key])
-    return name, values[name]
 
 
 # ==============================================================================

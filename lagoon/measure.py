@@ -31,6 +31,8 @@ def read_frame(path, count, frame_hz):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
+    if not path.read_text(errors="replace").strip():
+        raise MeasureError(f"{path}: the waveform file is empty")
     try:
         table = numpy.loadtxt(path, ndmin=2)
     except ValueError as error:

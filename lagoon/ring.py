@@ -5,7 +5,7 @@ import math
 
 import numpy
 
-from . import polyphase, switch
+from . import polyphase
 
 HARMONICS      = 12
 THETA_POINTS   = 720

@@ -22,6 +22,33 @@ def run_lagoon(tmp_path):
     return run
 
 
+@pytest.fixture(scope="session")
+def data():
+    from lagoon import devices
+    return devices.load_switch_data()
+
+
+@pytest.fixture(scope="session")
+def passive():
+    from lagoon import devices
+    return devices.load_passive_data()
+
+
+def build_plan(folder, name, targets):
+    """Sizes of a shipped plan and the named make targets, built in a folder of their own."""
+    from lagoon import devices, output
+    (folder / "xschem").symlink_to(ROOT / "xschem")
+    build = folder / "build" / name
+    design = design_of(name)
+    output.write(build, output.describe(design.plan, design, devices.load_switch_data(),
+                                        devices.load_passive_data()))
+    result = subprocess.run(["make", "-f", str(ROOT / "Makefile"), f"PLAN={name}", "-o", f"build/{name}/sizes.tcl",
+                             *targets], cwd=folder, env=dict(os.environ, HOME=str(folder / "home")),
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return build
+
+
 @functools.lru_cache(maxsize=None)
 def design_of(name):
     """Sized design of a shipped plan, shared by every test of the session."""

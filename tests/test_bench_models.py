@@ -1,15 +1,12 @@
 # ------------------------------------------------------------------------------
 # test_bench_models.py    Benches and their measurement on ideal models
 # ------------------------------------------------------------------------------
-import cmath
 import math
-import os
-import subprocess
 
 import pytest
 
-from lagoon import devices, measure, ngspice, output, rejection
-from conftest import CASES, ROOT, design_of
+from lagoon import measure, ngspice, rejection
+from conftest import CASES, build_plan
 
 pytestmark = pytest.mark.ngspice
 
@@ -19,17 +16,8 @@ MODELS = CASES / "benches"
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
     """Plan a's bench decks from the netlist step, and the plan's frequencies."""
-    folder = tmp_path_factory.mktemp("bench_models")
-    (folder / "xschem").symlink_to(ROOT / "xschem")
-    build = folder / "build" / "a"
-    design = design_of("a")
-    output.write(build, output.describe(design.plan, design, devices.load_switch_data(),
-                                        devices.load_passive_data()))
-    targets = ["build/a/bench/conversion.sp", "build/a/bench/leakage.sp"]
-    result = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "PLAN=a", "-o", "build/a/sizes.tcl", *targets],
-                            cwd=folder, env=dict(os.environ, HOME=str(folder / "home")),
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
+    build = build_plan(tmp_path_factory.mktemp("bench_models"), "a",
+                       ["build/a/bench/conversion.sp", "build/a/bench/leakage.sp"])
     plan = measure.frequencies(build / "sizes.json")
     return {name: (build / "bench" / f"{name}.sp").read_text() for name in ("conversion", "leakage")}, plan
 

@@ -1,14 +1,11 @@
 # ------------------------------------------------------------------------------
 # test_bench_ngspice.py    Conversion deck on the schematic netlist
 # ------------------------------------------------------------------------------
-import os
-import subprocess
-
 import numpy
 import pytest
 
-from lagoon import devices, ngspice, output
-from conftest import ROOT, design_of
+from lagoon import ngspice
+from conftest import build_plan, design_of
 
 pytestmark = pytest.mark.ngspice
 
@@ -29,16 +26,8 @@ HEADER = [
 @pytest.fixture(scope="module")
 def waves(tmp_path_factory):
     folder = tmp_path_factory.mktemp("bench_run")
-    (folder / "xschem").symlink_to(ROOT / "xschem")
-    build = folder / "build" / "a"
+    build = build_plan(folder, "a", ["build/a/netlist/downconverter.spice", "build/a/bench/conversion.sp"])
     design = design_of("a")
-    output.write(build, output.describe(design.plan, design, devices.load_switch_data(),
-                                        devices.load_passive_data()))
-    targets = ["build/a/netlist/downconverter.spice", "build/a/bench/conversion.sp"]
-    result = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "PLAN=a", "-o", "build/a/sizes.tcl", *targets],
-                            cwd=folder, env=dict(os.environ, HOME=str(folder / "home")),
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
 
     deck = HEADER + [f".include {build / 'netlist' / 'downconverter.spice'}",
                      (build / "bench" / "conversion.sp").read_text()]

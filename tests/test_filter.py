@@ -6,19 +6,9 @@ import math
 import numpy
 import pytest
 
-from lagoon import devices, plan, polyphase, sizing, switch
+from lagoon import sizing, switch
 from lagoon import filter as polyfilter
 from conftest import ROOT, design_of
-
-
-@pytest.fixture(scope="module")
-def data():
-    return devices.load_switch_data()
-
-
-@pytest.fixture(scope="module")
-def passive():
-    return devices.load_passive_data()
 
 
 @pytest.fixture(scope="module", params=["a", "b"])
@@ -200,5 +190,5 @@ def test_least_pick(values, name):
 
 
 def test_pick_of_nothing():
-    with pytest.raises(polyfilter.FilterError):
+    with pytest.raises(switch.SizingError):
         polyfilter.worst({})

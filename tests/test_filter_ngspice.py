@@ -6,10 +6,9 @@ import math
 import os
 import subprocess
 
-import numpy
 import pytest
 
-from lagoon import ngspice, output, polyphase, sizing
+from lagoon import ngspice, output, polyphase
 from lagoon import filter as polyfilter
 from conftest import ROOT, design_of
 

@@ -134,7 +134,7 @@ def test_span_short_of_a_frame(tmp_path):
 
 def test_empty_file(tmp_path):
     (tmp_path / "leakage.txt").write_text("")
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="empty"):
         measure.leakage(tmp_path, PLAN)
 
 

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_study.py    Filter R and C study: table, peak and inputs
 # ------------------------------------------------------------------------------
-import csv
 
 import numpy
 import pytest

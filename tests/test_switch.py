@@ -1,23 +1,11 @@
 # ------------------------------------------------------------------------------
 # test_switch.py    Switch sizing equations and rules
 # ------------------------------------------------------------------------------
-import math
-
 import numpy
 import pytest
 
-from lagoon import devices, plan, sizing, switch
+from lagoon import switch
 from conftest import design_of
-
-
-@pytest.fixture(scope="module")
-def data():
-    return devices.load_switch_data()
-
-
-@pytest.fixture(scope="module")
-def passive():
-    return devices.load_passive_data()
 
 
 @pytest.fixture(scope="module", params=["a", "b"])

@@ -6,23 +6,13 @@ import math
 import numpy
 import pytest
 
-from lagoon import devices, ngspice, plan, sizing, switch
+from lagoon import devices, ngspice, plan, switch
 from lagoon.corners import BY_NAME
 from conftest import ROOT, design_of
 
 pytestmark = pytest.mark.ngspice
 
 VDS = 0.01
-
-
-@pytest.fixture(scope="module")
-def data():
-    return devices.load_switch_data()
-
-
-@pytest.fixture(scope="module")
-def passive():
-    return devices.load_passive_data()
 
 
 def sized(data, name):
