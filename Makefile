@@ -50,6 +50,10 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(SIZES) xschem/xschemrc
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -n '?' $@ || { echo "xschem wrote ? for an attribute it could not evaluate, is a size missing from $(SIZES)?"; rm -f $@; exit 1; }
 
+# The top cell's netlist carries its subcells' schematics
+$(BUILD)/netlist/downconverter.spice: xschem/ring_mixer.sch xschem/ring_mixer.sym \
+                                      xschem/polyphase_filter.sch xschem/polyphase_filter.sym
+
 # Benches are top-level decks, and signoff supplies the cells they instantiate
 $(BUILD)/bench/%.sp: xschem/%.sch xschem/downconverter.sym $(SIZES) xschem/xschemrc
 	@mkdir -p $(dir $@) $(HOME)/.xschem

@@ -74,6 +74,13 @@ proc stack {x y half {bottom 2} {top 5}} {
     }
 }
 
+# TopMetal1 pad over a Metal5 pad.  TopVia1 is one fixed 0.42 um cut, which
+# Magic centres in the 0.62 um via5 area.
+proc top_via {x y half} {
+    rect m6   [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
 # ptap ring on Metal1, contacts 0.2 um in from the diffusion edges
 proc guard_ring {x0 y0 x1 y1 width} {
     set inset 0.2

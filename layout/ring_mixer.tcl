@@ -29,7 +29,9 @@ set bus_width     1.0
 set line_width    0.4
 set drop_width    2.0
 set stack_half    0.5
-set row_gap       2.2
+set top_half      0.82
+set top_space     1.64
+set bridge_gap    0.6
 set column_gap    2.0
 set centre_gap    2.0
 set lo_half       1.0
@@ -116,13 +118,16 @@ set top_plate_y   [expr {$cap_length / 2.0 - 0.2}]
 # ==============================================================================
 # The left half carries LOP (M1 inner, M2 outer) and the right half mirrors
 # it with LON (M3 inner, M4 outer).  Inner switches take the lower
-# capacitors, and the outer gate lines pass under them.
+# capacitors, and the outer gate lines pass under them to the row gap.
+# The LO pin's TopMetal1 pad and the outer gate's TopMetal1 pad share the
+# row gap, which keeps them top_space clear of both gates' top plates.
 set switch_pitch  [expr {max(2.0 * $switch_half_x + 1.0, \
                              2.0 * $bias_half_x + $line_width + 2.0)}]
 set inner_x       [expr {$centre_gap / 2.0 + $switch_half_x}]
 set outer_x       [expr {$inner_x + $switch_pitch}]
 set bias_offset   [expr {$line_width / 2.0 + 0.6 + $bias_half_x}]
 set column_x      [expr {$column_gap / 2.0 + $plate_x}]
+set row_gap       [expr {2.0 * (max($lo_half, $top_half) + $top_space - $plate_y + $top_plate_y)}]
 
 # Heights, bottom up
 set if_far        [expr {$ring_width + $margin}]
@@ -136,9 +141,9 @@ set bias_rail     [expr {$rf_far + $track_width + $track_gap}]
 set bias_y        [expr {$bias_rail + $bus_width / 2.0 + $bias_terminal}]
 set lower_stack   [expr {$bias_y + $bias_half_y + 2.0 * $stack_half}]
 set lower_cap_y   [expr {$lower_stack + 2.0 * $stack_half + $plate_y}]
-set upper_stack   [expr {$lower_cap_y + $plate_y + $row_gap / 2.0}]
-set upper_cap_y   [expr {$upper_stack + $row_gap / 2.0 + $plate_y}]
-set lo_y          [expr {($lower_cap_y + $upper_cap_y) / 2.0}]
+set lo_y          [expr {$lower_cap_y + $plate_y + $row_gap / 2.0}]
+set upper_stack   $lo_y
+set upper_cap_y   [expr {$lo_y + $row_gap / 2.0 + $plate_y}]
 set height        [expr {$upper_cap_y + $plate_y + $margin + $ring_width}]
 
 set extent        [expr {max($outer_x + $switch_half_x, \
@@ -148,6 +153,15 @@ set x1            [expr {$extent + $margin + $ring_width}]
 set x0            [expr {-$x1}]
 set inner_x0      [expr {$x0 + $ring_width}]
 set inner_x1      [expr {$x1 - $ring_width}]
+
+# The LO bridge spans the row gap from the column's outer edge in to the
+# outer gate's stack, so that stack must rise well inside the column.
+set bridge_x0     [expr {$outer_x + $stack_half + $bridge_gap}]
+set bridge_x1     [expr {$column_x + $plate_x}]
+if {$bridge_x1 - $bridge_x0 < 2.0 * $lo_half} {
+    puts stderr "ring_mixer.tcl: the outer gate stack at $outer_x um leaves no room for the LO bridge"
+    exit 1
+}
 
 # Switches: name, side, centre, drain, source, capacitor row
 set switches [list \
@@ -179,6 +193,8 @@ foreach {name side offset drain source row} $switches {
     lappend switch_centres $x
     lappend bias_centres $bias_x
 }
+# Each coupling capacitor's bottom plate sits on the LO side, so its
+# substrate capacitance is driven by the LO source instead of loading the gate.
 foreach side {-1 1} {
     place ring_mixer_coupling [expr {$side * $column_x}] $lower_cap_y
     place ring_mixer_coupling [expr {$side * $column_x}] $upper_cap_y
@@ -253,7 +269,7 @@ foreach {name side offset drain source row} $switches {
 }
 
 # ------------------------------------------------------------------------------
-# Gate lines, bias resistors and bottom plates
+# Gate lines, bias resistors and top plates
 # ------------------------------------------------------------------------------
 foreach {name side offset drain source row} $switches {
     set x [expr {$side * $offset}]
@@ -265,19 +281,20 @@ foreach {name side offset drain source row} $switches {
         set cap_y   $upper_cap_y
     }
 
-    # Gate line
+    # Gate line, up its stack to TopMetal1
     rect m2 [expr {$x - $line_width / 2.0}] [expr {$switch_y + $gate_strip}] \
             [expr {$x + $line_width / 2.0}] $stack_y
     stack $x $stack_y $stack_half
+    top_via $x $stack_y $top_half
 
-    # Bottom plate tab, bent where the line misses the plate
-    set plate_x0 [expr {$side * $column_x - $plate_x + $stack_half}]
-    set plate_x1 [expr {$side * $column_x + $plate_x - $stack_half}]
+    # Top plate tab, bent where the line misses the plate
+    set plate_x0 [expr {$side * $column_x - $top_plate_x + $top_half}]
+    set plate_x1 [expr {$side * $column_x + $top_plate_x - $top_half}]
     set tab_x    [expr {min(max($x, $plate_x0), $plate_x1)}]
-    rect m5 [expr {min($x, $tab_x) - $stack_half}] [expr {$stack_y - $stack_half}] \
-            [expr {max($x, $tab_x) + $stack_half}] [expr {$stack_y + $stack_half}]
-    rect m5 [expr {$tab_x - $stack_half}] [expr {$stack_y - $stack_half}] \
-            [expr {$tab_x + $stack_half}] [expr {$cap_y - $plate_y + 0.1}]
+    rect m6 [expr {min($x, $tab_x) - $top_half}] [expr {$stack_y - $top_half}] \
+            [expr {max($x, $tab_x) + $top_half}] [expr {$stack_y + $top_half}]
+    rect m6 [expr {$tab_x - $top_half}] [expr {$stack_y - $top_half}] \
+            [expr {$tab_x + $top_half}] [expr {$cap_y - $top_plate_y + 1.0}]
 
     # Bias resistor, gate end up and VG end down on the rail
     set bias_x   [expr {$x + $side * $bias_offset}]
@@ -292,17 +309,21 @@ foreach {name side offset drain source row} $switches {
 }
 
 # ------------------------------------------------------------------------------
-# LO top plates
+# LO bottom plates
 # ------------------------------------------------------------------------------
-# Each column's plates are bridged across the row gap, where the LO line
-# enters from its own edge.  The line keeps 0.6 um off both capacitors (MIM.e).
+# Each column's bottom plates are bridged on Metal5 across the row gap, where
+# the LO line enters from its own edge and rises to the TopMetal1 pin.
 foreach side {-1 1} edge [list $x0 $x1] {
-    set centre [expr {$side * $column_x}]
-    rect m6 [expr {$centre - $top_plate_x}] [expr {$lower_cap_y + $top_plate_y - 1.0}] \
-            [expr {$centre + $top_plate_x}] [expr {$upper_cap_y - $top_plate_y + 1.0}]
-    set inner [expr {$centre + $side * ($top_plate_x - 1.0)}]
-    rect m6 [expr {min($edge, $inner)}] [expr {$lo_y - $lo_half}] \
-            [expr {max($edge, $inner)}] [expr {$lo_y + $lo_half}]
+    set near   [expr {$side * $bridge_x0}]
+    set far    [expr {$side * $bridge_x1}]
+    set pin_x  [expr {$edge - $side * $pin_length / 2.0}]
+    rect m5 [expr {min($near, $far)}] [expr {$lo_y - $row_gap / 2.0 - 0.5}] \
+            [expr {max($near, $far)}] [expr {$lo_y + $row_gap / 2.0 + 0.5}]
+    rect m5 [expr {min($edge, $far)}] [expr {$lo_y - $lo_half}] \
+            [expr {max($edge, $far)}] [expr {$lo_y + $lo_half}]
+    rect m6 [expr {$pin_x - $pin_length / 2.0}] [expr {$lo_y - $lo_half}] \
+            [expr {$pin_x + $pin_length / 2.0}] [expr {$lo_y + $lo_half}]
+    top_via $pin_x $lo_y $top_half
 }
 
 # ==============================================================================

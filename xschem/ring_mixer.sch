@@ -31,7 +31,7 @@ spiceprefix=X
 C {lab_pin.sym} 180 -30 0 1 {name=l2 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 180 30 0 1 {name=l3 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} 180 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 60 -60 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 60 -60 2 0 {name=C1
 model=cap_cmim
 w="tcleval($\{coupling_width\}u)"
 l="tcleval($\{coupling_length\}u)"
@@ -64,7 +64,7 @@ spiceprefix=X
 C {lab_pin.sym} 480 -30 0 1 {name=l8 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 480 30 0 1 {name=l9 sig_type=std_logic lab=IFN}
 C {lab_pin.sym} 480 0 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 360 -60 0 0 {name=C2
+C {sg13g2_pr/cap_cmim.sym} 360 -60 2 0 {name=C2
 model=cap_cmim
 w="tcleval($\{coupling_width\}u)"
 l="tcleval($\{coupling_length\}u)"
@@ -97,7 +97,7 @@ spiceprefix=X
 C {lab_pin.sym} 780 -30 0 1 {name=l14 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 780 30 0 1 {name=l15 sig_type=std_logic lab=IFN}
 C {lab_pin.sym} 780 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 660 -60 0 0 {name=C3
+C {sg13g2_pr/cap_cmim.sym} 660 -60 2 0 {name=C3
 model=cap_cmim
 w="tcleval($\{coupling_width\}u)"
 l="tcleval($\{coupling_length\}u)"
@@ -130,7 +130,7 @@ spiceprefix=X
 C {lab_pin.sym} 1080 -30 0 1 {name=l20 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} 1080 30 0 1 {name=l21 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} 1080 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 960 -60 0 0 {name=C4
+C {sg13g2_pr/cap_cmim.sym} 960 -60 2 0 {name=C4
 model=cap_cmim
 w="tcleval($\{coupling_width\}u)"
 l="tcleval($\{coupling_length\}u)"
