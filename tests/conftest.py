@@ -37,7 +37,8 @@ def passive():
 def build_plan(folder, name, targets):
     """Sizes of a shipped plan and the named make targets, built in a folder of their own."""
     from lagoon import devices, output
-    (folder / "xschem").symlink_to(ROOT / "xschem")
+    for source in ("xschem", "layout"):
+        (folder / source).symlink_to(ROOT / source)
     build = folder / "build" / name
     design = design_of(name)
     output.write(build, output.describe(design.plan, design, devices.load_switch_data(),

@@ -5,8 +5,9 @@ import os
 import subprocess
 
 import klayout.db as db
+import pytest
 
-from conftest import ROOT
+from conftest import ROOT, build_plan
 
 PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
@@ -61,3 +62,71 @@ def test_generator_needs_every_size(tmp_path):
     assert result.returncode != 0
     assert "does not set switch_fingers" in result.stderr + result.stdout
     assert not gds.exists()
+
+
+# ==============================================================================
+# Coupling capacitor plates
+# ==============================================================================
+# GDS layers from Metal1 to TopMetal1, each via between its two metals
+ROUTING = [("metal1",     8), ("via1",  19),
+           ("metal2",    10), ("via2",  29),
+           ("metal3",    30), ("via3",  49),
+           ("metal4",    50), ("via4",  66),
+           ("metal5",    67), ("topvia1", 125),
+           ("topmetal1", 126)]
+NUMBER          = dict(ROUTING)
+MIM             = (36, 0)
+TOPMETAL1_LABEL = (126, 25)
+
+
+def plate_nets(gds):
+    """Bottom (Metal5) and top (TopMetal1) plate net of every MIM, with the MIM's centre."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: extractor.make_layer(layout.layer(number, 0), name) for name, number in ROUTING}
+    labels = extractor.make_text_layer(layout.layer(*TOPMETAL1_LABEL), "topmetal1_label")
+
+    names = [name for name, _ in ROUTING]
+    for name in names[0::2]:
+        extractor.connect(layers[name])
+    for lower, via, upper in zip(names[0::2], names[1::2], names[2::2]):
+        extractor.connect(layers[lower], layers[via])
+        extractor.connect(layers[via], layers[upper])
+    extractor.connect(layers["topmetal1"], labels)
+    extractor.extract_netlist()
+
+    plates = []
+    for mim in db.Region(top.begin_shapes_rec(layout.layer(*MIM))).merged().each():
+        centre = mim.bbox().center()
+        plates.append((centre.x,
+                       extractor.probe_net(layers["metal5"], centre),
+                       extractor.probe_net(layers["topmetal1"], centre)))
+    return extractor, layers, plates
+
+
+@pytest.mark.parametrize("plan", ["a", "b"])
+def test_coupling_bottom_plates_on_lo(tmp_path, plan):
+    build = build_plan(tmp_path, plan, [f"build/{plan}/gds/ring_mixer.gds"])
+    extractor, layers, plates = plate_nets(build / "gds" / "ring_mixer.gds")
+    assert len(plates) == 4
+
+    # Bottom plates: LOP on the left, LON on the right, never down to a gate
+    for x, bottom, top in plates:
+        assert bottom.name == ("LOP" if x < 0 else "LON")
+        assert extractor.shapes_of_net(bottom, layers["via4"], True).is_empty()
+
+    # Top plates: one gate each, reached from the Metal2 gate line
+    tops = {top.cluster_id for x, bottom, top in plates}
+    assert len(tops) == 4
+    for x, bottom, top in plates:
+        assert top.name not in ("LOP", "LON")
+        assert not extractor.shapes_of_net(top, layers["metal2"], True).is_empty()
+
+    # LON half mirrors the LOP half on the plate and LO layers
+    layout = db.Layout()
+    layout.read(str(build / "gds" / "ring_mixer.gds"))
+    for number in (MIM[0], NUMBER["metal5"], NUMBER["topvia1"], NUMBER["topmetal1"]):
+        region = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(number, 0))).merged()
+        assert (region ^ region.transformed(db.Trans(db.Trans.M90))).is_empty(), number

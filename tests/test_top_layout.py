@@ -132,3 +132,25 @@ def test_netlist_step_stops_without_valid_q_swap(tmp_path, extra):
     assert result.returncode != 0
     assert "could not evaluate" in result.stdout + result.stderr
     assert not (tmp_path / "build" / "t" / "netlist" / "downconverter.spice").exists()
+
+
+# ==============================================================================
+# Top cell netlist follows its subcells
+# ==============================================================================
+@pytest.mark.parametrize("source", ["ring_mixer.sch", "ring_mixer.sym",
+                                    "polyphase_filter.sch", "polyphase_filter.sym"])
+def test_top_netlist_remade_after_subcell_edit(tmp_path, source):
+    (tmp_path / "xschem").symlink_to(ROOT / "xschem")
+    build = tmp_path / "build" / "t"
+    (build / "netlist").mkdir(parents=True)
+    write_sizes(build / "sizes.tcl", q_swap=0)
+    (build / "netlist" / "downconverter.spice").write_text(".subckt downconverter\n.ends\n")
+
+    def up_to_date(*options):
+        return subprocess.run(["make", "-f", str(ROOT / "Makefile"), "PLAN=t", "-q", "-o", "build/t/sizes.tcl",
+                               *options, "build/t/netlist/downconverter.spice"],
+                              cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                              timeout=60).returncode == 0
+
+    assert up_to_date()
+    assert not up_to_date("-W", f"xschem/{source}")
