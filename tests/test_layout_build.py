@@ -48,19 +48,36 @@ def test_missing_gds_fails(tmp_path):
 
 
 # ==============================================================================
-# Generator refuses an incomplete sizes file
+# Generator refuses an incomplete sizes file or a column too narrow
 # ==============================================================================
-def test_generator_needs_every_size(tmp_path):
-    sizes = tmp_path / "sizes.tcl"
-    sizes.write_text("set switch_width 20.0\nset switch_length 0.13\n")
-    gds = tmp_path / "ring_mixer.gds"
+def run_mixer_generator(folder, text):
+    sizes = folder / "sizes.tcl"
+    sizes.write_text(text)
+    gds = folder / "ring_mixer.gds"
+    gds.write_text("stale")
     environment = dict(os.environ, SIZES=str(sizes), GDS_OUT=str(gds))
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
                              str(ROOT / "layout" / "ring_mixer.tcl")],
-                            cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
+                            cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, timeout=120)
+    return result, gds
+
+
+def test_generator_needs_every_size(tmp_path):
+    result, gds = run_mixer_generator(tmp_path, "set switch_width 20.0\nset switch_length 0.13\n")
     assert result.returncode != 0
     assert "does not set switch_fingers" in result.stderr + result.stdout
+    assert not gds.exists()
+
+
+# A 5 um capacitor is narrower than the outer switch's offset, which leaves
+# the LO bridge no room beside the outer gate's stack.
+def test_generator_refuses_capacitor_narrower_than_the_switches(tmp_path):
+    sizes = {"switch_width": 20.0, "switch_length": 0.13, "switch_fingers": 5,
+             "coupling_width": 5.0, "coupling_length": 5.0, "bias_width": 0.5, "bias_length": 7.32}
+    result, gds = run_mixer_generator(tmp_path, "".join(f"set {name} {value}\n" for name, value in sizes.items()))
+    assert result.returncode != 0
+    assert "leaves no room for the LO bridge" in result.stderr + result.stdout
     assert not gds.exists()
 
 
