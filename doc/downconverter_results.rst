@@ -34,7 +34,7 @@ Each bench was checked on ideal models in ``tests/test_bench_models.py``. An ide
 3. Results
 ==========
 
-The figures below come from ``signoff run signoff/downconverter.toml`` for downconverter-a and with ``-D plan=b`` for downconverter-b, on 2026-12-21, at the commit that adds this page. Mismatch columns give the worst of 40 samples at tt. Every binding row and every stretch row is met for both plans.
+The figures below come from ``signoff run signoff/downconverter.toml`` for downconverter-a and with ``-D plan=b`` for downconverter-b, on 2026-12-21, after the coupling capacitors' bottom plates were moved to the LO side. Mismatch columns give the worst of 40 samples at tt. Every binding row and every stretch row is met for both plans.
 
 .. list-table::
    :header-rows: 1
@@ -50,16 +50,16 @@ The figures below come from ``signoff run signoff/downconverter.toml`` for downc
      - 43.17
      - 48.45
      - 47.74
-     - 41.32 (43.03)
+     - 40.46 (42.98)
      - at least 30 (40)
    * - irr_db, plan b
      - 42.47
      - 50.59
-     - 46.24
-     - 40.28 (41.92)
+     - 46.23
+     - 40.08 (42.31)
      - at least 30 (40)
    * - cg_db, plan a
-     - -0.97
+     - -0.96
      - -0.43
      - -1.85
      - -0.99 (-0.97)
@@ -68,19 +68,19 @@ The figures below come from ``signoff run signoff/downconverter.toml`` for downc
      - -0.55
      - -0.07
      - -1.22
-     - -0.58 (-0.55)
+     - -0.59 (-0.55)
      - at least -20
    * - lo_if_iso_db, plan a
-     - 90.66
-     - 87.60
-     - 93.40
-     - 67.12 (77.00)
+     - 94.17
+     - 91.49
+     - 96.36
+     - 68.51 (77.90)
      - at least 40 (50)
    * - lo_if_iso_db, plan b
-     - 83.68
-     - 81.23
-     - 85.96
-     - 65.91 (74.76)
+     - 89.22
+     - 86.74
+     - 91.28
+     - 67.73 (74.81)
      - at least 40 (50)
 
 4. Predictions
@@ -104,23 +104,23 @@ The tool predicts image rejection from the gain and phase error of the two paths
      - 44.93, 42.47
    * - cg_db at tt
      - -0.32
-     - -0.48, -0.97
+     - -0.48, -0.96
      - 0.07
      - -0.04, -0.55
    * - irr_db at ss and ff
      - 45.43, 44.91
      - 48.45, 47.74 (extracted)
      - 45.10, 45.10
-     - 50.59, 46.24 (extracted)
+     - 50.59, 46.23 (extracted)
    * - Worst of 40 samples
      - 43.09
-     - 41.32 (extracted)
+     - 40.46 (extracted)
      - 43.12
-     - 40.28 (extracted)
+     - 40.08 (extracted)
 
-The schematic figures at tt agree with the predictions within 0.2 dB. Extraction costs about 2 dB of image rejection at tt and gains 3 to 5 dB at ss and ff, so the wiring moves the filter's notches, which the model's fixed 5 fF allowance per node does not follow. The tool's worst of 40 samples lies 1.8 dB (plan a) and 2.8 dB (plan b) above signoff's, so the resistor width that was sized for 43 dB gives 40.3 to 41.3 dB after extraction. That case is kept as the listed miss ``miss:sizing:irr_mc_prediction``. The stretch row of 40 dB over 40 samples is met with 0.3 dB to spare for plan b.
+The schematic figures at tt agree with the predictions within 0.2 dB. Extraction costs about 2 dB of image rejection at tt and gains 3 to 5 dB at ss and ff, so the wiring moves the filter's notches, which the model's fixed 5 fF allowance per node does not follow. The tool's worst of 40 samples lies 2.6 dB (plan a) and 3.0 dB (plan b) above signoff's, so the resistor width that was sized for 43 dB gives 40.1 to 40.5 dB after extraction. The spread below the nominal figure is close in both (1.9 to 2.0 dB predicted, 2.7 and 2.4 dB extracted), and most of the gap is the extracted nominal figure at tt, which lies 1.9 and 2.5 dB below the schematic. That case is kept as the listed miss ``miss:sizing:irr_mc_prediction``. The stretch row of 40 dB over 40 samples is met with 0.08 dB to spare for plan b.
 
 5. Run time
 ===========
 
-The whole of ``.ci/run`` on a fresh clone, held to two cores with ``taskset -c 0,1``, took 15 min 31 s on 2026-12-21 (1,644 s of processor time). Both plans and both configurations were built and signed off in that run, and pytest took 2 min 38 s of it. The spec check of one plan took 428 s (plan a) with its 43 conversion and 43 leakage runs on the extracted netlist. One extracted conversion run (two transients) takes 6.7 to 8.7 s and one leakage run 3.5 to 4.9 s on one core, and signoff shares each run across the binding, mismatch and stretch rows.
+The whole of ``.ci/run`` on a fresh clone, held to two cores with ``taskset -c 0,1``, took 15 min 31 s on 2026-12-21 before the filter resistor fault was added (1,644 s of processor time), and 16 min 28 s with it. Both plans and both configurations were built and signed off in each run, and pytest took 2 min 38 s and 2 min 54 s of them. The spec check of one plan took 398 to 428 s (plan a) with its 43 conversion and 43 leakage runs on the extracted netlist. One extracted conversion run (two transients) takes 6.7 to 8.7 s and one leakage run 3.5 to 4.9 s on one core, and signoff shares each run across the binding, mismatch and stretch rows.

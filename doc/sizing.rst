@@ -92,8 +92,8 @@ The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans
      - straight
      - swapped
    * - Block estimate, and the drawn block that signoff measures
-     - 14,789 um2, and 101.6 x 143.9 um (14,626 um2)
-     - 12,320 um2, and 89.4 x 137.7 um (12,330 um2)
+     - 14,789 um2, and 101.6 x 145.4 um (14,777 um2)
+     - 12,320 um2, and 89.4 x 139.2 um (12,463 um2)
 
 5. Faults
 =========
@@ -119,7 +119,7 @@ The tool predicts the image rejection with each of the eight filter resistors 30
 
 The tt case stays within 1 dB of the 30 dB limit, so a fault against the mismatch row would not be caught. It is kept as the listed miss ``miss:sizing:fault_tt``.
 
-The fault is planted by the ``[[fault]]`` entry filter_resistor_30 of ``signoff/downconverter.toml``. Its patch (``tests/faults/filter_resistor_30.patch``) makes the tool draw R1_1 at 15.05 um for plan a and 19.65 um for plan b, 30.0 % above the drawn resistance with its heads, and the build remakes the sizes, netlists and layouts. In ``signoff run`` of downconverter-a and downconverter-b on 2026-12-21 the irr row caught it at ss with 28.84 dB (plan a) and 28.60 dB (plan b) on the extracted netlists, against 28.68 and 28.63 dB predicted. At tt the faulted design measured 31.84 and 31.69 dB, against 31.82 and 31.78 dB predicted.
+The fault is planted by the ``[[fault]]`` entry filter_resistor_30 of ``signoff/downconverter.toml``. Its patch (``tests/faults/filter_resistor_30.patch``) makes the tool draw R1_1 at 15.05 um for plan a and 19.65 um for plan b, 30.0 % above the drawn resistance with its heads, and the build remakes the sizes, netlists and layouts. In ``signoff run`` of downconverter-a and downconverter-b on 2026-12-21 the irr row caught it at ss with 28.84 dB (plan a) and 28.59 dB (plan b) on the extracted netlists, against 28.68 and 28.63 dB predicted. At tt the faulted design measured 31.84 and 31.69 dB, against 31.82 and 31.78 dB predicted.
 
 6. Model limits
 ===============

@@ -16,7 +16,7 @@ GEOMETRY_PASSES    = 4
 
 # Footprints add a guard ring or keep-out to each drawn device, and the block
 # estimate multiplies their sum by a routing factor, which is the drawn block
-# over its device sum for plan a (14,626 over 5,282 um2) and plan b (12,330
+# over its device sum for plan a (14,777 over 5,282 um2) and plan b (12,463
 # over 4,400 um2), rounded.
 CMIM_KEEPOUT_UM    = 1.2
 RPPD_FRAME_UM      = (1.48, 2.34)

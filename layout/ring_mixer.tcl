@@ -10,7 +10,14 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # Sizes
 # ==============================================================================
 read_sizes ring_mixer.tcl {switch_width switch_length switch_fingers
-                           coupling_width coupling_length bias_width bias_length}
+                           coupling_width coupling_length coupling_count bias_width bias_length}
+
+# A coupling capacitor split over several squares is sized and netlisted, but
+# this floorplan holds one square per gate, so such a plan is refused here.
+if {$sizes::coupling_count != 1} {
+    puts stderr "ring_mixer.tcl: coupling_count $sizes::coupling_count is not drawn, one cap_cmim per gate only"
+    exit 1
+}
 
 # Finger width is rounded to 10 nm, which stays well inside the 1% LVS tolerance.
 set fingers       $sizes::switch_fingers

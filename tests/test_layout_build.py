@@ -73,11 +73,20 @@ def test_generator_needs_every_size(tmp_path):
 # A 5 um capacitor is narrower than the outer switch's offset, which leaves
 # the LO bridge no room beside the outer gate's stack.
 def test_generator_refuses_capacitor_narrower_than_the_switches(tmp_path):
-    sizes = {"switch_width": 20.0, "switch_length": 0.13, "switch_fingers": 5,
-             "coupling_width": 5.0, "coupling_length": 5.0, "bias_width": 0.5, "bias_length": 7.32}
+    sizes = {"switch_width": 20.0, "switch_length": 0.13, "switch_fingers": 5, "coupling_width": 5.0,
+             "coupling_length": 5.0, "coupling_count": 1, "bias_width": 0.5, "bias_length": 7.32}
     result, gds = run_mixer_generator(tmp_path, "".join(f"set {name} {value}\n" for name, value in sizes.items()))
     assert result.returncode != 0
     assert "leaves no room for the LO bridge" in result.stderr + result.stdout
+    assert not gds.exists()
+
+
+def test_generator_refuses_a_split_coupling_capacitor(tmp_path):
+    sizes = {"switch_width": 20.0, "switch_length": 0.13, "switch_fingers": 5, "coupling_width": 16.0,
+             "coupling_length": 16.0, "coupling_count": 2, "bias_width": 0.5, "bias_length": 7.32}
+    result, gds = run_mixer_generator(tmp_path, "".join(f"set {name} {value}\n" for name, value in sizes.items()))
+    assert result.returncode != 0
+    assert "coupling_count 2 is not drawn" in result.stderr + result.stdout
     assert not gds.exists()
 
 

@@ -35,7 +35,7 @@ C {sg13g2_pr/cap_cmim.sym} 60 -60 2 0 {name=C1
 model=cap_cmim
 w="tcleval($\{coupling_width\}u)"
 l="tcleval($\{coupling_length\}u)"
-m=1
+m="tcleval($coupling_count)"
 spiceprefix=X
 }
 C {lab_pin.sym} 60 -90 0 0 {name=l5 sig_type=std_logic lab=LOP}
@@ -68,7 +68,7 @@ C {sg13g2_pr/cap_cmim.sym} 360 -60 2 0 {name=C2
 model=cap_cmim
 w="tcleval($\{coupling_width\}u)"
 l="tcleval($\{coupling_length\}u)"
-m=1
+m="tcleval($coupling_count)"
 spiceprefix=X
 }
 C {lab_pin.sym} 360 -90 0 0 {name=l11 sig_type=std_logic lab=LOP}
@@ -101,7 +101,7 @@ C {sg13g2_pr/cap_cmim.sym} 660 -60 2 0 {name=C3
 model=cap_cmim
 w="tcleval($\{coupling_width\}u)"
 l="tcleval($\{coupling_length\}u)"
-m=1
+m="tcleval($coupling_count)"
 spiceprefix=X
 }
 C {lab_pin.sym} 660 -90 0 0 {name=l17 sig_type=std_logic lab=LON}
@@ -134,7 +134,7 @@ C {sg13g2_pr/cap_cmim.sym} 960 -60 2 0 {name=C4
 model=cap_cmim
 w="tcleval($\{coupling_width\}u)"
 l="tcleval($\{coupling_length\}u)"
-m=1
+m="tcleval($coupling_count)"
 spiceprefix=X
 }
 C {lab_pin.sym} 960 -90 0 0 {name=l23 sig_type=std_logic lab=LON}
