@@ -11,6 +11,16 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
+def run_generator(cell, sizes, gds, folder):
+    """One run of a Magic layout generator, as the Makefile's layout rule starts it."""
+    environment = dict(os.environ, SIZES=str(sizes), GDS_OUT=str(gds))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+                           str(ROOT / "layout" / f"{cell}.tcl")],
+                          cwd=folder, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                          timeout=300)
 
 
 @pytest.fixture

@@ -1,25 +1,16 @@
 # ------------------------------------------------------------------------------
 # test_area.py    Block area estimate against the drawn block
 # ------------------------------------------------------------------------------
-import os
-import subprocess
-
 import klayout.db as db
 import pytest
 
 from lagoon import devices, output, sizing
-from conftest import ROOT, design_of
-
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
-                       "ihp-sg13g2.magicrc")
+from conftest import design_of, run_generator
 
 
 def draw(folder, cell):
     gds = folder / f"{cell}.gds"
-    environment = dict(os.environ, SIZES=str(folder / "sizes.tcl"), GDS_OUT=str(gds))
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, str(ROOT / "layout" / f"{cell}.tcl")],
-                            cwd=folder, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                            timeout=300)
+    result = run_generator(cell, folder / "sizes.tcl", gds, folder)
     assert result.returncode == 0 and gds.is_file(), result.stdout[-2000:] + result.stderr[-2000:]
     return gds
 

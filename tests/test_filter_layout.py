@@ -7,12 +7,10 @@ import subprocess
 import klayout.db as db
 import pytest
 
+import conftest
 from conftest import ROOT
 
 PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
-                       "ihp-sg13g2.magicrc")
-GENERATOR = ROOT / "layout" / "polyphase_filter.tcl"
 
 PHASES = range(4)
 
@@ -59,11 +57,7 @@ def write_sizes(folder, sizes):
 def run_generator(folder, sizes):
     sizes_file = write_sizes(folder, sizes)
     gds = folder / "polyphase_filter.gds"
-    environment = dict(os.environ, SIZES=str(sizes_file), GDS_OUT=str(gds))
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, str(GENERATOR)],
-                            cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, timeout=120)
-    return result, gds
+    return conftest.run_generator("polyphase_filter", sizes_file, gds, folder), gds
 
 
 # ==============================================================================

@@ -7,11 +7,9 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, build_plan
+from conftest import ROOT, build_plan, run_generator
 
 PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
-                       "ihp-sg13g2.magicrc")
 
 
 def fix(source, target):
@@ -55,39 +53,36 @@ def run_mixer_generator(folder, text):
     sizes.write_text(text)
     gds = folder / "ring_mixer.gds"
     gds.write_text("stale")
-    environment = dict(os.environ, SIZES=str(sizes), GDS_OUT=str(gds))
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
-                             str(ROOT / "layout" / "ring_mixer.tcl")],
-                            cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, timeout=120)
-    return result, gds
+    return run_generator("ring_mixer", sizes, gds, folder), gds
+
+
+def assert_refused(folder, text, message):
+    result, gds = run_mixer_generator(folder, text)
+    assert result.returncode != 0
+    assert message in result.stderr + result.stdout
+    assert not gds.exists()
+
+
+MIXER = {"switch_width": 20.0, "switch_length": 0.13, "switch_fingers": 5, "coupling_width": 16.0,
+         "coupling_length": 16.0, "coupling_count": 1, "bias_width": 0.5, "bias_length": 7.32}
+
+
+def sizes_text(**changes):
+    return "".join(f"set {name} {value}\n" for name, value in dict(MIXER, **changes).items())
 
 
 def test_generator_needs_every_size(tmp_path):
-    result, gds = run_mixer_generator(tmp_path, "set switch_width 20.0\nset switch_length 0.13\n")
-    assert result.returncode != 0
-    assert "does not set switch_fingers" in result.stderr + result.stdout
-    assert not gds.exists()
+    assert_refused(tmp_path, "set switch_width 20.0\nset switch_length 0.13\n", "does not set switch_fingers")
 
 
 # A 5 um capacitor is narrower than the outer switch's offset, which leaves
 # the LO bridge no room beside the outer gate's stack.
 def test_generator_refuses_capacitor_narrower_than_the_switches(tmp_path):
-    sizes = {"switch_width": 20.0, "switch_length": 0.13, "switch_fingers": 5, "coupling_width": 5.0,
-             "coupling_length": 5.0, "coupling_count": 1, "bias_width": 0.5, "bias_length": 7.32}
-    result, gds = run_mixer_generator(tmp_path, "".join(f"set {name} {value}\n" for name, value in sizes.items()))
-    assert result.returncode != 0
-    assert "leaves no room for the LO bridge" in result.stderr + result.stdout
-    assert not gds.exists()
+    assert_refused(tmp_path, sizes_text(coupling_width=5.0, coupling_length=5.0), "leaves no room for the LO bridge")
 
 
 def test_generator_refuses_a_split_coupling_capacitor(tmp_path):
-    sizes = {"switch_width": 20.0, "switch_length": 0.13, "switch_fingers": 5, "coupling_width": 16.0,
-             "coupling_length": 16.0, "coupling_count": 2, "bias_width": 0.5, "bias_length": 7.32}
-    result, gds = run_mixer_generator(tmp_path, "".join(f"set {name} {value}\n" for name, value in sizes.items()))
-    assert result.returncode != 0
-    assert "coupling_count 2 is not drawn" in result.stderr + result.stdout
-    assert not gds.exists()
+    assert_refused(tmp_path, sizes_text(coupling_count=2), "coupling_count 2 is not drawn")
 
 
 # ==============================================================================

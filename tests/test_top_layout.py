@@ -6,10 +6,8 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_generator
 
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "magic",
-                       "ihp-sg13g2.magicrc")
 
 SIZES = {
     "vg_fraction":       0.5,
@@ -52,11 +50,7 @@ def test_generator_needs_q_swap(tmp_path, extra, message):
     sizes = write_sizes(tmp_path / "sizes.tcl", **extra)
     gds = tmp_path / "downconverter.gds"
     gds.write_text("stale")
-    environment = dict(os.environ, SIZES=str(sizes), GDS_OUT=str(gds))
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
-                             str(ROOT / "layout" / "downconverter.tcl")],
-                            cwd=tmp_path, env=environment, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, timeout=120)
+    result = run_generator("downconverter", sizes, gds, tmp_path)
     assert result.returncode != 0
     assert message in result.stderr + result.stdout
     assert not gds.exists()
