@@ -36,6 +36,7 @@ foreach phase $phases {
 set ring_width    0.8
 set margin        1.0
 set corner        2.5
+set resistor_drop 4.0
 set entry_x       1.0
 set channel_y    -1.0
 set wire_half     0.5
@@ -47,6 +48,9 @@ set riser_gap     1.0
 set column_gap    1.0
 set strap_width   0.6
 set pin_length    2.0
+set cover_half    1.1
+set cover_space   0.21
+set shield_margin 0.8
 
 # ==============================================================================
 # Drawing helpers
@@ -164,16 +168,18 @@ set r1_x          [expr {max($riser_x + $stack_half + $column_gap + $half_x(r1),
 set r2_x          [expr {$r1_x + $half_x(r1) + $column_gap + $half_x(r2)}]
 
 # Resistor tops line up under the channel, so IN and OUT leave every slice
-# at the same height and only the resistor bottoms follow the lengths.
+# at the same height and only the resistor bottoms follow the lengths.  They
+# stand resistor_drop below the channel, to keep the OUT terminal and its
+# stack away from the IN channel.
 proc resistor_rows {r1_length r2_length} {
-    global corner c1_y stack_half half_y terminal
+    global corner resistor_drop c1_y stack_half half_y terminal
     global r1_y r2_y in_y out_y r1_bottom r2_bottom riser_bottom
     foreach {name length} [list r1 $r1_length r2 $r2_length] {
         set half_y($name)   [expr {$length / 2.0 + 1.17}]
         set terminal($name) [expr {$length / 2.0 + 0.24}]
     }
-    set r1_y          [expr {-$corner - $half_y(r1)}]
-    set r2_y          [expr {-$corner - $half_y(r2)}]
+    set r1_y          [expr {-$corner - $resistor_drop - $half_y(r1)}]
+    set r2_y          [expr {-$corner - $resistor_drop - $half_y(r2)}]
     set in_y          [expr {$r1_y + $terminal(r1)}]
     set out_y         [expr {$r2_y + $terminal(r2)}]
     set r1_bottom     [expr {$r1_y - $terminal(r1)}]
@@ -190,8 +196,8 @@ set strap_top     [expr {$c2_y + $top_plate_y}]
 set strap_bottom  [expr {$strap_top - 2.0 * $top_half}]
 
 set extent_x      [expr {$r2_x + max($half_x(r2), $top_half)}]
-set extent_y      [expr {max(-$c1_y + $plate_y, $half_y(r1) * 2.0 + $corner, \
-                             $half_y(r2) * 2.0 + $corner, -$riser_bottom)}]
+set extent_y      [expr {max(-$c1_y + $plate_y, $half_y(r1) * 2.0 + $corner + $resistor_drop, \
+                             $half_y(r2) * 2.0 + $corner + $resistor_drop, -$riser_bottom)}]
 
 # pSD grows 0.03 um past the ring's diffusion on output, so the ring is
 # drawn that far inside the edge and the pins end on the bounding box.
@@ -279,13 +285,29 @@ dict for {lengths cell} $slice_cells {
     terminal_via $r2_x $out_y $r2_width
     top_stack $r2_x $out_y 3
     rect m6 [expr {$cap_x + $top_plate_x - 1.0}] $strap_bottom [expr {$r2_x + $top_half}] $strap_top
+    rect m6 [expr {$r2_x - $top_half}] [expr {min($out_y - $top_half, $strap_bottom)}] [expr {$r2_x + $top_half}] $strap_top
     rect m3 $r2_x [expr {$out_y - $wire_half}] $edge [expr {$out_y + $wire_half}]
+
+    # A grounded Metal4 cover over the OUT wire keeps the IN channel beside
+    # it from coupling into OUT, which leaks the image round the filter.
+    # It is tied to the cell ring at the edge, below the wire.
+    rect m4 [expr {$r2_x + $stack_half + $cover_space}] [expr {$out_y - $cover_half}] \
+            $edge [expr {$out_y + $cover_half}]
+    stack [expr {$ring_edge - 0.4}] [expr {$out_y - $cover_half - 0.3}] 0.4 1 4
+
+    # A grounded Metal5 plate over the IN channel and over the IN riser where
+    # the OUT strap crosses it, tied to the cell ring beside the pin
+    set shield_x0 [expr {$r1_x - $shield_margin}]
+    rect m5 $shield_x0 [expr {$channel_low - $shield_margin / 2.0}] $edge [expr {$channel_high + $shield_margin / 2.0}]
+    rect m5 $shield_x0 [expr {$strap_bottom - $shield_margin / 2.0}] [expr {$r1_x + $shield_margin}] $channel_low
+    set tie_y [expr {$channel_high + $shield_margin / 2.0 + 0.4}]
+    stack [expr {$ring_edge - 0.4}] $tie_y 0.4 1 5
 
     # --------------------------------------------------------------------------
     # Substrate straps
     # --------------------------------------------------------------------------
     # Metal1 from each resistor guard ring to the next and on to the cell ring
-    set strap_y [expr {-$corner - min($half_y(r1), $half_y(r2))}]
+    set strap_y [expr {-$corner - $resistor_drop - min($half_y(r1), $half_y(r2))}]
     foreach {x0 x1} [list \
         [expr {$r1_x + $ring_x(r1)}] [expr {$r2_x - $ring_x(r2)}] \
         [expr {$r2_x + $ring_x(r2)}] [expr {$inner_edge + 0.1}]] {
