@@ -647,6 +647,15 @@ foreach {name rail_end rail_name} [list \
     draw_path m4 $out_cover $cover
     stack $up_x $up_y $stack_half 3 5
 
+    # Cover tie beside the dip, toward the OUT pin, strapped to the ring
+    lassign $pin(OUT[string index $name end]) ox oy
+    set along [expr {abs($ox - $x) + abs($oy - $y)}]
+    set sx [expr {($ox - $x) / $along}]
+    set sy [expr {($oy - $y) / $along}]
+    set middle [expr {($dip + 1.0) / 2.0}]
+    tie [expr {$x + $middle * $nx + 1.3 * $sx}] [expr {$y + $middle * $ny + 1.3 * $sy}] \
+        [expr {$x - 0.4 * $nx + 1.3 * $sx}] [expr {$y - 0.4 * $ny + 1.3 * $sy}]
+
     set points [dict get $routes $name]
     draw_path m5 $in_half $points
     lassign [lrange $points end-3 end] ax ay tap_x tap_y
