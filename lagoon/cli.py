@@ -26,7 +26,10 @@ def command_size(arguments):
           f"N = {int(frequency_plan.division)}, switch {mixer['switch_width_um']} um, "
           f"R_eff {mixer['r_eff_worst_ohm']:.1f} ohm at {mixer['r_eff_worst_corner']}, "
           f"C {filter_sizes['capacitance_f'] * 1e15:.1f} fF, R1 {filter_sizes['r1_ohm']:.0f} ohm, "
-          f"R2 {filter_sizes['r2_ohm']:.0f} ohm, least IRR {min(predicted['irr_db'].values()):.1f} dB, "
+          f"R2 {filter_sizes['r2_ohm']:.0f} ohm, width {filter_sizes['resistor_width_um']} um, "
+          f"least IRR {min(predicted['irr_db'].values()):.1f} dB, "
+          f"{predicted['sizing_percentile']:g}th percentile of {predicted['sizing_draws']} "
+          f"{predicted['irr_mismatch_p2_5_db']:.1f} dB, "
           f"worst of {predicted['mismatch_samples']} {predicted['irr_mismatch_worst_db']:.1f} dB")
     charge_pump, loop_filter = description["charge_pump"], description["loop_filter"]
     figures = loop_filter["predicted"]

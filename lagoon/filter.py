@@ -21,6 +21,10 @@ GAIN_LOSS_DB        = 2.0
 MISMATCH_TARGET_DB  = 43.0
 MISMATCH_SAMPLES    = 40
 MISMATCH_SEED       = 20260
+SIZING_DRAWS        = 400
+SIZING_PERCENTILE   = 2.5
+PERCENTILE_METHOD   = "linear"
+DRAW_COLUMNS        = 24
 FAULT_FACTOR        = 1.3
 EQUAL_MINIMUM_DB    = 0.1
 SPREAD_POINTS       = 121
@@ -307,10 +311,46 @@ def with_width(passive, width, side, r1, r2):
 # ==============================================================================
 # Mismatch samples
 # ==============================================================================
-def normal_draws(count=MISMATCH_SAMPLES, seed=MISMATCH_SEED):
+def normal_draws(count=SIZING_DRAWS, seed=MISMATCH_SEED):
     """Standard normal draws: 8 resistors, 8 capacitors, 8 switch thresholds per sample."""
     generator = numpy.random.default_rng(seed)
-    return generator.standard_normal((count, 24))
+    return generator.standard_normal((count, DRAW_COLUMNS))
+
+
+def compared_samples(rows):
+    """Draws or rejections of the samples set beside signoff's 40 mismatch samples."""
+    # First 40 of the sizing draws, which equal normal_draws(40) because the generator fills rows in order
+    return rows[:MISMATCH_SAMPLES]
+
+
+def checked_draws(draws):
+    """Draws as a float array of samples by columns, refused when empty or not finite."""
+    try:
+        draws = numpy.asarray(draws, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise FilterError(f"mismatch draws are not numbers: {error}") from None
+    if draws.ndim != 2 or draws.shape[1] != DRAW_COLUMNS:
+        raise FilterError(f"mismatch draws must be rows of {DRAW_COLUMNS} values, not an array of shape {draws.shape}")
+    if len(draws) == 0:
+        raise FilterError("no mismatch draws to size the resistor width on")
+    bad = numpy.flatnonzero(~numpy.isfinite(draws).all(axis=1))
+    if bad.size:
+        raise FilterError(f"{bad.size} of {len(draws)} mismatch draws are not finite (first in row {bad[0]})")
+    return draws
+
+
+def sizing_percentile(rejections):
+    """2.5th percentile of the sample rejections, numpy.percentile with its linear method."""
+    rejections = numpy.asarray(rejections, dtype=float)
+    if rejections.size == 0:
+        raise FilterError(f"no mismatch samples to take the {SIZING_PERCENTILE:g}th percentile of")
+
+    # A sample without any image gives +inf and is kept.  NaN is refused here,
+    # because it would fail every width and end the search on a wrong cause.
+    if numpy.isnan(rejections).any():
+        raise FilterError(f"{numpy.isnan(rejections).sum()} of {rejections.size} mismatch samples give no image "
+                          f"rejection (NaN)")
+    return float(numpy.percentile(rejections, SIZING_PERCENTILE, method=PERCENTILE_METHOD))
 
 
 def mismatch_rejections(sizes, switch_source, draws, corner="tt", resistor_fault=None):

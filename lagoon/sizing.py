@@ -36,6 +36,7 @@ class Design:
     filter: object
     width_rejections: dict
     mismatch_db: numpy.ndarray
+    sizing_db: numpy.ndarray
     faults: dict
     orders: dict = field(default_factory=dict)
     return_length_um: float = 0.0
@@ -46,19 +47,25 @@ class Design:
     def swapped(self):
         return self.plan.lo_side == "high"
 
+    @property
+    def percentile_db(self):
+        return polyfilter.sizing_percentile(self.sizing_db)
+
 
 # ==============================================================================
-# Resistor width from the mismatch samples
+# Resistor width from the percentile of the mismatch draws
 # ==============================================================================
-def switch_sources(data, passive, switch_sizes, corner, swapped):
+def switch_sources(data, passive, switch_sizes, corner, swapped, known=None):
     """Phase sources of each sample, one row each, for threshold draws in sigmas."""
     sigma = passive.vt_sigma(switch_sizes.width_um, switch_sizes.length_um)
-    known = {}
+    known = {} if known is None else known
+    drive = (switch_sizes.width_um, switch_sizes.length_um, switch_sizes.ratio[corner], corner, swapped)
 
-    # The width search repeats the same draws on every trial, so the sources are
-    # worked out once and kept against the draws
+    # The width search repeats the same draws on every trial, and the geometry
+    # passes of one order mostly keep the same switch, so the sources are worked
+    # out once and kept against the switch's drive and the draws
     def sources(shifts_sigma):
-        key = (shifts_sigma.shape, shifts_sigma.tobytes())
+        key = drive + (shifts_sigma.shape, shifts_sigma.tobytes())
         if key not in known:
             known[key] = switch.phase_sources(data, switch_sizes, BY_NAME[corner], shifts_sigma * sigma, swapped)
         return known[key]
@@ -72,21 +79,23 @@ def mismatch_run(data, passive, filter_sizes, switch_sizes, swapped, draws, resi
 
 
 def resistor_width(passive, filter_sizes, sources, draws):
-    """Narrowest width on the grid whose worst of the samples meets the mismatch target."""
+    """Narrowest width on the grid whose 2.5th percentile of the draws meets the mismatch target."""
+    draws = polyfilter.checked_draws(draws)
     tried = {}
     width = polyfilter.WIDTH_MIN_UM
     while width <= polyfilter.WIDTH_MAX_UM + 1e-9:
         geometry = polyfilter.with_width(passive, round(width, 3), filter_sizes.geometry.cap_side_um,
                                          filter_sizes.r1_ohm, filter_sizes.r2_ohm)
         trial = replace(filter_sizes, geometry=geometry)
-        worst_db = float(polyfilter.mismatch_rejections(trial, sources, draws).min())
-        tried[round(width, 3)] = worst_db
-        if worst_db >= polyfilter.MISMATCH_TARGET_DB:
+        figure = polyfilter.sizing_percentile(polyfilter.mismatch_rejections(trial, sources, draws))
+        tried[round(width, 3)] = figure
+        if figure >= polyfilter.MISMATCH_TARGET_DB:
             return geometry, tried
         width += polyfilter.WIDTH_STEP_UM
-    raise DesignError(f"no rppd width up to {polyfilter.WIDTH_MAX_UM:g} um gives a worst of "
-                      f"{len(draws)} samples of {polyfilter.MISMATCH_TARGET_DB:g} dB "
-                      f"(best {max(tried.values()):.1f} dB)")
+    best_width, best = polyfilter.worst(tried)
+    raise DesignError(f"no rppd width up to {polyfilter.WIDTH_MAX_UM:g} um gives a "
+                      f"{polyfilter.SIZING_PERCENTILE:g}th percentile of {len(draws)} draws of "
+                      f"{polyfilter.MISMATCH_TARGET_DB:g} dB (best {best:.2f} dB at {best_width:g} um)")
 
 
 # ==============================================================================
@@ -96,11 +105,12 @@ def size_order(data, passive, plan, order, draws):
     if_hz = float(plan.if_hz)
     swapped = plan.lo_side == "high"
     geometry = None
+    known = {}
     for _ in range(GEOMETRY_PASSES):
         ratio_1, ratio_2, least, capacitance, side, r1, r2, factors = \
             polyfilter.design(passive, if_hz, order, geometry)
         switch_sizes = switch.size(data, passive, plan, r1)
-        sources = switch_sources(data, passive, switch_sizes, "tt", swapped)
+        sources = switch_sources(data, passive, switch_sizes, "tt", swapped, known)
         start = geometry or polyfilter.with_width(passive, polyfilter.WIDTH_MIN_UM, side, r1, r2)
         filter_sizes = polyfilter.FilterSizes(order, ratio_1, ratio_2, least, capacitance, r1, r2,
                                               start, passive, if_hz,
@@ -111,9 +121,9 @@ def size_order(data, passive, plan, order, draws):
         if fitted == geometry:
             break
         geometry = fitted
-    mismatch = polyfilter.mismatch_rejections(filter_sizes, sources, draws)
+    rejections = polyfilter.mismatch_rejections(filter_sizes, sources, draws)
     faults = polyfilter.faulted_rejections(filter_sizes)
-    return switch_sizes, filter_sizes, tried, mismatch, faults
+    return switch_sizes, filter_sizes, tried, rejections, faults
 
 
 def pick_order(results):
@@ -143,9 +153,10 @@ def size(data, passive, plan):
     if not results:
         raise DesignError("; ".join(f"{order}: {error}" for order, error in errors.items()))
     order = pick_order(results)
-    switch_sizes, filter_sizes, tried, mismatch, faults = results[order]
+    switch_sizes, filter_sizes, tried, rejections, faults = results[order]
 
-    design = Design(plan, switch_sizes, filter_sizes, tried, mismatch, faults)
+    design = Design(plan, switch_sizes, filter_sizes, tried, polyfilter.compared_samples(rejections), rejections,
+                    faults)
     for other, result in results.items():
         design.orders[other] = {
             "least_ideal_db": result[1].least_ideal_db,
@@ -210,12 +221,12 @@ def sequence_rejection(design, q_order):
 
 
 def fault_at_tt(design, data, passive, resistor):
-    """Faulted figure at tt and its worst of the mismatch samples."""
+    """Faulted figure at tt and its worst of the 40 samples set beside signoff."""
     index = polyphase.RESISTORS.index(resistor)
     scale = polyfilter.fault_scale(index)
     nominal = design.faults[resistor]["tt"]
     samples = mismatch_run(data, passive, design.filter, design.switch, design.swapped,
-                           polyfilter.normal_draws(), resistor_fault=scale)
+                           polyfilter.compared_samples(polyfilter.normal_draws()), resistor_fault=scale)
     return nominal, float(samples.min())
 
 

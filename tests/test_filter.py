@@ -6,7 +6,7 @@ import math
 import numpy
 import pytest
 
-from lagoon import sizing, switch
+from lagoon import polyphase, sizing, switch
 from lagoon import filter as polyfilter
 from conftest import ROOT, design_of
 
@@ -150,17 +150,150 @@ def test_source_within_a_tenth_of_r1(design, data, passive):
 # ==============================================================================
 # Mismatch
 # ==============================================================================
-def test_worst_of_forty_meets_the_target_at_the_narrowest_width(design):
-    assert design.mismatch_db.size == polyfilter.MISMATCH_SAMPLES
-    assert design.mismatch_db.min() >= polyfilter.MISMATCH_TARGET_DB
+def test_percentile_meets_the_target_at_the_narrowest_width(design):
+    assert design.sizing_db.size == polyfilter.SIZING_DRAWS == 400
+    assert design.percentile_db == numpy.percentile(design.sizing_db, 2.5, method="linear")
+    assert design.percentile_db >= polyfilter.MISMATCH_TARGET_DB
     width = design.filter.geometry.width_um
+    assert design.width_rejections[width] == design.percentile_db
     narrower = round(width - polyfilter.WIDTH_STEP_UM, 3)
     if narrower >= polyfilter.WIDTH_MIN_UM:
         assert design.width_rejections[narrower] < polyfilter.MISMATCH_TARGET_DB
 
 
+def test_worst_of_forty_is_of_the_first_forty_draws(design, data, passive):
+    assert design.mismatch_db.size == polyfilter.MISMATCH_SAMPLES == 40
+    assert numpy.array_equal(design.mismatch_db, design.sizing_db[:40])
+    alone = sizing.mismatch_run(data, passive, design.filter, design.switch, design.swapped,
+                                polyfilter.normal_draws(40))
+    assert alone == pytest.approx(design.mismatch_db, abs=1e-9)
+
+
 def test_mismatch_draws_are_repeatable():
     assert numpy.array_equal(polyfilter.normal_draws(), polyfilter.normal_draws())
+    assert polyfilter.normal_draws().shape == (400, 24)
+
+
+def test_first_forty_draws_are_the_forty_draw_set():
+    draws = polyfilter.normal_draws()
+    assert numpy.array_equal(polyfilter.compared_samples(draws), polyfilter.normal_draws(40))
+
+
+def test_tt_fault_takes_the_first_forty_draws(design, data, passive):
+    resistor = polyfilter.worst_fault(design.faults)[0]
+    scale = polyfilter.fault_scale(polyphase.RESISTORS.index(resistor))
+    samples = sizing.mismatch_run(data, passive, design.filter, design.switch, design.swapped,
+                                  polyfilter.normal_draws(40), resistor_fault=scale)
+    assert sizing.fault_at_tt(design, data, passive, resistor)[1] == pytest.approx(samples.min(), abs=1e-9)
+
+
+# ==============================================================================
+# Percentile of the draws
+# ==============================================================================
+def spread_around(value, first=0):
+    """400 rejections whose 2.5th percentile is exactly value, nine of them 5 dB below it."""
+    ordered = numpy.concatenate([numpy.full(9, value - 5.0), numpy.full(2, value), value + 0.1 * numpy.arange(389)])
+    return numpy.roll(ordered, first)
+
+
+@pytest.mark.parametrize("rejections", [numpy.arange(400.0), numpy.arange(400.0)[::-1],
+                                        numpy.random.default_rng(7).permutation(400).astype(float)])
+def test_percentile_is_linear_between_samples(rejections):
+    # Rank 0.025 * 399 = 9.975 lies between the 10th and 11th least sample
+    assert polyfilter.sizing_percentile(rejections) == pytest.approx(9.975, abs=1e-12)
+
+
+@pytest.mark.parametrize("first", [0, 200])
+def test_percentile_is_not_the_worst(first):
+    rejections = spread_around(43.0, first)
+    assert polyfilter.sizing_percentile(rejections) == 43.0
+    assert polyfilter.sizing_percentile(rejections[::-1]) == 43.0
+    assert rejections.min() == 38.0
+
+
+def test_percentile_keeps_a_sample_without_image():
+    rejections = spread_around(43.0)
+    rejections[-1] = math.inf
+    assert polyfilter.sizing_percentile(rejections) == 43.0
+
+
+def test_percentile_of_nothing():
+    with pytest.raises(polyfilter.FilterError, match="no mismatch samples to take the 2.5th percentile"):
+        polyfilter.sizing_percentile([])
+
+
+def test_percentile_with_a_nan_sample():
+    rejections = spread_around(43.0)
+    rejections[17] = math.nan
+    with pytest.raises(polyfilter.FilterError, match=r"1 of 400 mismatch samples give no image rejection \(NaN\)"):
+        polyfilter.sizing_percentile(rejections)
+
+
+# ==============================================================================
+# Width search on given percentiles
+# ==============================================================================
+def search(design, monkeypatch, figures, draws=None):
+    """Width search on rejections whose percentile at each width is given."""
+    def rejections(trial, sources, draws):
+        return spread_around(figures[round(trial.geometry.width_um, 3)], first=len(draws) // 3)
+
+    monkeypatch.setattr(polyfilter, "mismatch_rejections", rejections)
+    draws = polyfilter.normal_draws() if draws is None else draws
+    return sizing.resistor_width(design.filter.passive, design.filter, None, draws)
+
+
+def grid(*values):
+    widths = [round(polyfilter.WIDTH_MIN_UM + k * polyfilter.WIDTH_STEP_UM, 3) for k in range(36)]
+    return dict(zip(widths, list(values) + [values[-1]] * (len(widths) - len(values))))
+
+
+def test_width_steps_past_a_percentile_just_under_the_target(design, monkeypatch):
+    target = polyfilter.MISMATCH_TARGET_DB
+    geometry, tried = search(design, monkeypatch, grid(target - 0.01, target))
+    assert geometry.width_um == 0.6
+    assert tried == {0.5: target - 0.01, 0.6: target}
+
+
+def test_width_takes_a_percentile_exactly_at_the_target(design, monkeypatch):
+    geometry, tried = search(design, monkeypatch, grid(polyfilter.MISMATCH_TARGET_DB, 50.0))
+    assert geometry.width_um == 0.5
+    assert list(tried) == [0.5]
+
+
+@pytest.mark.parametrize("figures, width", [((40.0, 44.0, 42.0, 45.0), 0.6), ((40.0, 42.0, 44.0, 42.0), 0.7)])
+def test_width_is_the_narrowest_that_meets(design, monkeypatch, figures, width):
+    assert search(design, monkeypatch, grid(*figures))[0].width_um == width
+
+
+@pytest.mark.parametrize("figures, best", [((41.0, 42.5, 42.0), "42.50 dB at 0.6 um"),
+                                           ((42.5, 41.0, 40.0), "42.50 dB at 0.5 um"),
+                                           (tuple(40.0 + 0.08 * k for k in range(36)), "42.80 dB at 4 um")])
+def test_no_width_meets(design, monkeypatch, figures, best):
+    with pytest.raises(sizing.DesignError) as raised:
+        search(design, monkeypatch, grid(*figures))
+    message = str(raised.value)
+    assert "no rppd width up to 4 um gives a 2.5th percentile of 400 draws of 43 dB" in message
+    assert f"(best {best})" in message
+
+
+@pytest.mark.parametrize("draws, message", [
+    (numpy.empty((0, 24)), "no mismatch draws"),
+    (numpy.zeros((400, 16)), r"rows of 24 values, not an array of shape \(400, 16\)"),
+    (numpy.zeros(24), r"rows of 24 values, not an array of shape \(24,\)"),
+    ([["garbled"] * 24] * 3, "mismatch draws are not numbers"),
+])
+def test_unusable_draws(design, monkeypatch, draws, message):
+    with pytest.raises(polyfilter.FilterError, match=message):
+        search(design, monkeypatch, grid(50.0), draws)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_draws_not_finite(design, monkeypatch, value):
+    draws = polyfilter.normal_draws()
+    draws[123, 5] = value
+    draws[300, 20] = value
+    with pytest.raises(polyfilter.FilterError, match=r"2 of 400 mismatch draws are not finite \(first in row 123\)"):
+        search(design, monkeypatch, grid(50.0), draws)
 
 
 def test_mismatch_lowers_the_rejection(design):

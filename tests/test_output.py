@@ -7,6 +7,7 @@ import re
 import pytest
 
 from lagoon import devices
+from lagoon import filter as polyfilter
 from conftest import ROOT
 
 
@@ -50,6 +51,18 @@ def test_size_writes_three_consistent_files(run_lagoon, tmp_path, name, side):
     assert set(predicted["irr_db"]) == {"tt", "ss", "ff"}
     assert set(predicted["gain_loss_db"]) == {"tt", "ss", "ff"}
     assert predicted["mismatch_samples"] == 40
+    assert predicted["mismatch_seed"] == polyfilter.MISMATCH_SEED
+    assert predicted["sizing_draws"] == 400
+    assert predicted["sizing_percentile"] == 2.5
+    assert predicted["percentile_method"] == "numpy.percentile, linear"
+    assert predicted["irr_mismatch_p2_5_db"] >= predicted["sizing_target_db"] == 43.0
+    search = predicted["width_search_db"]
+    assert search[str(filter_sizes["resistor_width_um"])] == predicted["irr_mismatch_p2_5_db"]
+    assert all(value < 43.0 for width, value in search.items() if float(width) < filter_sizes["resistor_width_um"])
+    assert predicted["irr_mismatch_median_db"] > predicted["irr_mismatch_worst_db"]
+    summary = result.stdout.splitlines()[0]
+    assert f"2.5th percentile of 400 {predicted['irr_mismatch_p2_5_db']:.1f} dB" in summary
+    assert summary.endswith(f"worst of 40 {predicted['irr_mismatch_worst_db']:.1f} dB")
     fault = described["fault"]
     assert fault["irr_db_at_corner"] == min(min(row.values()) for row in fault["irr_db"].values())
     assert described["downconverter"]["block_area_um2"] > described["downconverter"]["device_area_um2"] > 0

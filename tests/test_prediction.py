@@ -4,6 +4,7 @@
 import json
 import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -42,8 +43,20 @@ def test_predictions_against_the_conversion_bench(name):
 
 
 # ==============================================================================
-# Worst of 40 mismatch samples, extracted, against the sizing target
+# Worst of 40 mismatch samples, extracted, against the tool's own worst of 40
 # ==============================================================================
+@pytest.mark.parametrize("name", ["a", "b"])
+def test_worst_of_forty_takes_signoff_sample_count(name):
+    # The width is sized on the 2.5th percentile of 400 draws, and only the worst
+    # of the first 40 is set beside signoff's irr_mc row
+    limits = tomllib.loads((ROOT / "signoff" / "downconverter.limits.toml").read_text())
+    samples = {row["name"]: row.get("samples") for row in limits["spec"]}
+    tool = predicted(name)
+    assert tool["mismatch_samples"] == samples["irr_mc"] == 40
+    assert tool["sizing_draws"] == 400
+    assert tool["irr_mismatch_p2_5_db"] >= tool["sizing_target_db"]
+
+
 @pytest.mark.xfail(reason="listed miss miss:sizing:irr_mc_prediction in signoff/pending", strict=True)
 @pytest.mark.parametrize("name", ["a", "b"])
 def test_worst_of_forty_against_signoff(name):

@@ -26,9 +26,12 @@ def test_plan_in_range_is_sized(case):
     frequency_plan = plan.load(CASES / "plans" / f"{case}.toml")
     design = sizing.size(devices.load_switch_data(), devices.load_passive_data(), frequency_plan)
     assert design.switch.source_ohm <= switch.SOURCE_OVER_R1 * design.filter.r1_ohm
-    assert design.mismatch_db.min() >= 43.0
+    assert design.percentile_db >= 43.0
+    assert design.width_rejections[design.filter.geometry.width_um] == design.percentile_db
     print(f"{case}: switch {design.switch.width_um} um, {design.switch.coupling_count} coupling squares "
           f"of {design.switch.coupling_side_um} um, R1 {design.filter.r1_ohm:.0f} ohm, "
+          f"width {design.filter.geometry.width_um} um, 2.5th percentile {design.percentile_db:.2f} dB, "
+          f"worst of 40 {design.mismatch_db.min():.2f} dB, "
           f"block estimate {sizing.area(design)[1]:.0f} um2")
 
 
