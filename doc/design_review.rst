@@ -49,8 +49,8 @@ The table lists each finding with its failing case, severity, fix and coverage.
    * - R6
      - rppd mismatch alone put the 40 dB mismatch stretch row at even odds.
      - minor
-     - Resistor area is sized from the kit mismatch coefficient for a predicted worst of 40 samples of at least 43 dB.
-     - ``tests/test_filter.py`` (test_worst_of_forty_meets_the_target_at_the_narrowest_width) and ``tests/test_prediction.py`` (test_worst_of_forty_against_signoff, a listed miss under ``miss:sizing:irr_mc_prediction``: signoff's extracted worst of 40 is 40.1 to 40.5 dB).
+     - Resistor area is sized from the kit mismatch coefficient for a predicted 2.5th percentile of 400 mismatch draws of at least 43 dB. The worst of the first 40 is reported beside sign-off's 40 samples.
+     - ``tests/test_filter.py`` (test_percentile_meets_the_target_at_the_narrowest_width) and ``tests/test_prediction.py`` (test_worst_of_forty_against_signoff, a listed miss under ``miss:sizing:irr_mc_prediction``: signoff's extracted worst of 40 is 40.6 to 41.7 dB).
    * - R7
      - At ss, 125 C and 1.08 V, cascoded 40 um by 1 um sources droop 3 to 6 % at the window edges.
      - minor

@@ -39,7 +39,9 @@ Each stage notches the image at 1/(2 pi R C). The two poles are placed around th
 
 Both stages take the same capacitor, the smallest for which the filter driven by a source of 0.1 R1, with a parasitic allowance of 5 fF on every node and 50 fF on every output, loses at most 2 dB against the same filter driven by an ideal source without load, at the worst corner. The rule gives 226.7 fF for any IF, so R1 falls as the IF rises. The resistors are rppd with bar 0, sized with their heads at tt.
 
-The resistor width is the narrowest on a 0.1 um grid for which the worst of 40 mismatch samples reaches 43 dB. The samples are drawn with a fixed seed and include the mismatch of all eight resistors, all eight capacitors and the threshold of all eight switches, each from the characterised coefficients.
+The resistor width is the narrowest on a 0.1 um grid for which the 2.5th percentile of 400 mismatch draws reaches 43 dB. The percentile is that of ``numpy.percentile`` with its default linear method, which lies between the 10th and 11th least of the 400 figures. The draws come from a fixed seed and include the mismatch of all eight resistors, all eight capacitors and the threshold of all eight switches, each from the characterised coefficients. A percentile of many draws moves far less from one seed to another than the worst of a few, so the width does not hang on one set of 40.
+
+The worst and median of the first 40 draws are reported beside the percentile, because sign-off judges the mismatch rows on 40 samples. The generator fills the draws row by row, so these 40 are also the draws that the same seed gives for 40 samples. The faulted figure at tt (Section 5) takes the same 40. Sizing refuses draws that are empty, not 24 to a sample or not finite, and a sample whose rejection is not a number.
 
 3. Switches
 ===========
@@ -49,7 +51,7 @@ The switch is the fewest 4 um fingers whose worst-corner R_eff plus half the RF 
 4. Sizes and predicted figures
 ==============================
 
-The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans/b.toml`` run on 2026-12-21 at the commit that adds this page, and the drawn areas from ``signoff run`` of downconverter-a and downconverter-b on the same day. The block estimate is the sum of the drawn devices with their keep-outs times a routing factor of 2.8, taken from these two layouts. The figures are the tool's predictions. The measured figures of the extracted cells are not in yet.
+The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans/b.toml`` run on 2026-12-22, after the resistor width was moved to the 2.5th percentile of 400 draws, and the drawn areas from ``signoff run`` of downconverter-a and downconverter-b on the same day. The block estimate is the sum of the drawn devices with their keep-outs times a routing factor of 2.8, taken from these two layouts. The figures are the tool's predictions. The measured figures of the extracted cells are not in yet.
 
 .. list-table::
    :header-rows: 1
@@ -65,34 +67,37 @@ The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans
      - 95.4, 151.3, 70.0 ohm
      - 159.7, 253.4, 117.1 ohm
    * - Source against 0.1 R1
-     - 201.3 of 202.5 ohm
+     - 201.3 of 202.4 ohm
      - 303.4 of 303.5 ohm
    * - Coupling cap_cmim, bias rppd
      - 15.99 um square, 0.5 x 7.32 um
      - 12.55 um square, 0.5 x 8.03 um
    * - Poles, stage 1 and stage 2
-     - 346.8 and 257.2 MHz
-     - 231.3 and 171.4 MHz
+     - 346.9 and 257.1 MHz
+     - 231.4 and 171.3 MHz
    * - Filter capacitor
      - 12.23 um square, 226.7 fF
      - 12.24 um square, 226.7 fF
    * - R1, R2
-     - 2025 ohm (1.5 x 11.51 um), 2730 ohm (1.5 x 15.61 um)
-     - 3035 ohm (1.3 x 15.05 um), 4097 ohm (1.3 x 20.41 um)
+     - 2024 ohm (1.7 x 13.06 um), 2731 ohm (1.7 x 17.72 um)
+     - 3035 ohm (1.5 x 17.38 um), 4098 ohm (1.5 x 23.57 um)
    * - Image rejection at tt, ss, ff
-     - 45.1, 45.4, 44.9 dB
+     - 45.0, 45.4, 44.9 dB
      - 45.0, 45.1, 45.1 dB
-   * - Worst and median of 40 samples
-     - 43.1 and 44.8 dB
-     - 43.1 and 44.7 dB
+   * - 2.5th percentile of 400 draws, which sets the width
+     - 43.03 dB
+     - 43.08 dB
+   * - Worst and median of the first 40 draws
+     - 43.3 and 44.7 dB
+     - 43.3 and 44.6 dB
    * - Gain loss against an ideal source at tt, ss, ff
-     - 1.75, 1.99, 1.64 dB
+     - 1.75, 2.00, 1.64 dB
      - 1.73, 2.00, 1.61 dB
    * - Q mixer outputs
      - straight
      - swapped
    * - Block estimate, and the drawn block that signoff measures
-     - 14,789 um2, and 101.6 x 145.4 um (14,777 um2)
+     - 14,990 um2, and 101.6 x 145.4 um (14,777 um2)
      - 12,320 um2, and 89.4 x 139.2 um (12,463 um2)
 
 5. Faults
@@ -108,18 +113,18 @@ The tool predicts the image rejection with each of the eight filter resistors 30
      - Plan a
      - Plan b
    * - Named resistor and corner
-     - R1_1 at ss, 28.68 dB
-     - R1_1 at ss, 28.63 dB
-   * - R1_1 at tt, and its worst of 40 samples
-     - 31.82 and 31.18 dB
-     - 31.78 and 31.16 dB
+     - R1_1 at ss, 28.67 dB
+     - R1_1 at ss, 28.62 dB
+   * - R1_1 at tt, and its worst of the first 40 draws
+     - 31.83 and 31.28 dB
+     - 31.79 and 31.26 dB
    * - Deepest fault at tt
-     - R1_0, 29.93 dB
-     - R1_0, 29.90 dB
+     - R1_0, 29.92 dB
+     - R1_0, 29.89 dB
 
 The tt case stays within 1 dB of the 30 dB limit, so a fault against the mismatch row would not be caught. It is kept as the listed miss ``miss:sizing:fault_tt``.
 
-The fault is planted by the ``[[fault]]`` entry filter_resistor_30 of ``signoff/downconverter.toml``. Its patch (``tests/faults/filter_resistor_30.patch``) makes the tool draw R1_1 at 15.05 um for plan a and 19.65 um for plan b, 30.0 % above the drawn resistance with its heads, and the build remakes the sizes, netlists and layouts. In ``signoff run`` of downconverter-a and downconverter-b on 2026-12-21 the irr row caught it at ss with 28.84 dB (plan a) and 28.59 dB (plan b) on the extracted netlists, against 28.68 and 28.63 dB predicted. At tt the faulted design measured 31.84 and 31.69 dB, against 31.82 and 31.78 dB predicted.
+The fault is planted by the ``[[fault]]`` entry filter_resistor_30 of ``signoff/downconverter.toml``. Its patch (``tests/faults/filter_resistor_30.patch``) makes the tool draw R1_1 at 17.06 um for plan a and 22.68 um for plan b, 30.0 % above the drawn resistance with its heads, and the build remakes the sizes, netlists and layouts. In ``signoff run`` of downconverter-a and downconverter-b on 2026-12-22 the irr row caught it at ss with 28.85 dB (plan a) and 28.58 dB (plan b) on the extracted netlists, against 28.67 and 28.62 dB predicted. At tt the faulted design measured 31.86 and 31.69 dB, against 31.83 and 31.79 dB predicted.
 
 6. Model limits
 ===============
