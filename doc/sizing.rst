@@ -98,7 +98,7 @@ The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans
      - swapped
    * - Block estimate, and the drawn block that signoff measures
      - 14,990 um2, and 101.6 x 145.4 um (14,777 um2)
-     - 12,320 um2, and 89.4 x 139.2 um (12,463 um2)
+     - 12,593 um2, and 89.4 x 139.2 um (12,463 um2)
 
 5. Faults
 =========
