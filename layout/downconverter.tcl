@@ -566,6 +566,23 @@ foreach side {-1 1} {
     rect m1 [expr {$x - 0.4}] $ring_width [expr {$x + 0.4}] [expr {$filter_bottom + 0.4}]
 }
 
+# Metal2 doubles the ring's bottom row, its side columns and the straps,
+# because the dummy loads and the shields return through them and a few
+# ohms of ground between the phases cost image rejection.
+proc ground_strap {x0 y0 x1 y1} {
+    rect m2   $x0 $y0 $x1 $y1
+    rect via1 [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
+}
+ground_strap $x0 0 $x1 $ring_width
+ground_strap $x0 0 [expr {$x0 + $ring_width}] $top_y0
+ground_strap [expr {$x1 - $ring_width}] 0 $x1 $top_y0
+ground_strap [expr {$x0 + $ring_width}] $mixer_y -$mixer_outer $strap_y1
+ground_strap $mixer_outer $mixer_y [expr {$x1 - $ring_width}] $strap_y1
+foreach side {-1 1} {
+    set x [expr {$side * ($filter_ring - 0.4)}]
+    ground_strap [expr {$x - 0.4}] 0 [expr {$x + 0.4}] [expr {$filter_bottom + 0.4}]
+}
+
 # ------------------------------------------------------------------------------
 # RF and VG rails
 # ------------------------------------------------------------------------------
