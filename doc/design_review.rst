@@ -151,3 +151,8 @@ The loop was worked through with a continuous-time model and an event model, and
      - serious
      - The predicted lock time is held to 5 us at both 1 and 6 GHz/V, with the per-cycle error below 0.05 % over the last 2 us.
      - ``tests/test_loop.py`` (test_sized_loop_meets_every_target, and a case just past each target; a 10 MHz reference misses the lock target under ``miss:sizing:loop_reference_10mhz``), ``tests/test_lock_ngspice.py`` (the event model against the lock bench on the schematic: 1 GHz/V within 15 %, 6 GHz/V a listed miss under ``miss:sizing:lock_time_fast``), and the lock rows at 1 and 6 GHz/V.
+   * - R21
+     - Unequal IF routes in the top cell cost about 2 dB of image rejection after extraction. The four mixer-to-filter routes were 7 to 112 um long and OUT1 carried about 1 fF more than the other outputs. Extracted tt was 43.2 and 42.5 dB against 45.1 and 45.0 dB on the schematic, and the worst of 40 was 40.5 and 40.1 dB against a sized 43.1 dB.
+     - minor
+     - The four IN routes are drawn to one length on Metal5 over a grounded Metal4 strip and the four OUT routes to one length on Metal3 under a grounded Metal4 cover, each ending in the same stack and TopMetal1 feed. The filter is placed mirrored so that its north pins need no crossing, the filter's OUT wire is covered and its IN channel shielded, and its resistors stand 4 um below the IN channel. The downconverter is extracted with wire resistance. The tool's node allowance is built from the drawn cells and routes and the kit's extraction rules, and the resistor width is sized on the 2.5th percentile of 400 draws.
+     - ``tests/test_route_match.py`` (the four IN routes of the built top cell within 0.5 um of each other for both plans; the extracted capacitance of IN0 to IN3 and of OUT0 to OUT3 within 2 %, a listed miss under ``miss:layout:extracted_caps_alike``), ``tests/test_parasitics.py`` (the allowance against the extracted capacitance of one node), ``tests/test_prediction.py`` (extracted tt and signoff's worst of 40 within 1 dB of the tool, listed misses under ``miss:sizing:irr_tt_prediction`` and ``miss:sizing:irr_mc_prediction``), and the ``[[fault]]`` entry filter_resistor_30, still caught on both plans.

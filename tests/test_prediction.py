@@ -66,7 +66,34 @@ def test_worst_of_forty_against_signoff(name):
     measured = figures["spec.irr_mc"]["value"]
     tool = predicted(name)["irr_mismatch_worst_db"]
     print(f"plan {name}: worst of 40 predicted {tool:.2f} dB, signoff {measured:.2f} dB")
-    assert measured == pytest.approx(tool, abs=1.5)
+    assert measured == pytest.approx(tool, abs=1.0)
+
+
+# ==============================================================================
+# Extracted image rejection at tt against the prediction
+# ==============================================================================
+def extracted_at(name, row, where):
+    """A row's value at one corner or sample from signoff's values table of the plan."""
+    path = ROOT / "build" / "signoff" / f"downconverter-{name}" / "spec" / "values.csv"
+    assert path.is_file(), f"{path} is missing: run signoff on downconverter-{name} first"
+    for line in path.read_text().splitlines()[1:]:
+        fields = line.split(",")
+        if fields[:2] == [row, where]:
+            return float(fields[2])
+    raise AssertionError(f"{path} has no {row} at {where}")
+
+
+@pytest.mark.xfail(reason="listed miss miss:sizing:irr_tt_prediction in signoff/pending", strict=True)
+@pytest.mark.parametrize("name", ["a", "b"])
+def test_extracted_tt_against_prediction(name):
+    measured = extracted_at(name, "irr", "tt")
+    tool = predicted(name)["irr_db"]["tt"]
+    print(f"plan {name}: irr at tt predicted {tool:.2f} dB, extracted {measured:.2f} dB")
+    assert measured == pytest.approx(tool, abs=1.0)
+
+
+def test_tt_prediction_miss_is_listed():
+    assert "miss:sizing:irr_tt_prediction" in (ROOT / "signoff" / "pending").read_text().split()
 
 
 def test_mismatch_prediction_miss_is_listed():
