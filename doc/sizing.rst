@@ -37,9 +37,43 @@ Each stage notches the image at 1/(2 pi R C). The two poles are placed around th
 2.2 Capacitor and resistors
 ---------------------------
 
-Both stages take the same capacitor, the smallest for which the filter driven by a source of 0.1 R1, with a parasitic allowance of 5 fF on every node and 50 fF on every output, loses at most 2 dB against the same filter driven by an ideal source without load, at the worst corner. The rule gives 226.7 fF for any IF, so R1 falls as the IF rises. The resistors are rppd with bar 0, sized with their heads at tt.
+Both stages take the same capacitor, the smallest for which the filter driven by a source of 0.1 R1, with the wiring allowance of Section 2.3 on its nodes and 50 fF on every output, loses at most 2 dB against the same filter driven by an ideal source without load, at the worst corner. A fixed 5 fF on every node gave 226.7 fF for any IF. The drawn wiring raises it to about 261 fF for both shipped plans, so R1 falls as the IF rises. The resistors are rppd with bar 0, sized with their heads at tt.
 
 The resistor width is the narrowest on a 0.1 um grid for which the worst of 40 mismatch samples reaches 43 dB. The samples are drawn with a fixed seed and include the mismatch of all eight resistors, all eight capacitors and the threshold of all eight switches, each from the characterised coefficients.
+
+2.3 Wiring allowance
+--------------------
+
+Every IN, MID and OUT node of the filter model carries the capacitance of the wiring drawn for it, with each coupling capacitor counted as to ground. ``lagoon/floorplan.py`` repeats the arithmetic of the filter and mixer generators, and ``lagoon/parasitics.py`` applies the kit's nominal Magic extraction rules (``ihp-sg13g2-extract.tech``, read on every run, so a kit update reaches the estimate) to the shapes that carry most of it. In the filter these are the MIM plates with their fringe and the plates facing each other, the rppd heads, the Metal2 straps, the Metal3 riser and the channels. In the mixer they are the Metal4 IF rails, the source metal and the coupling of the switches' source and drain strips across every gate, which is half of each rail.
+
+IN carries its filter wiring, the busier of the mixer's two IF rails and a top-cell route on Metal5, 1.2 um wide, over a Metal4 ground strip. OUT carries its filter wiring and a route on Metal3, 1 um wide, under a Metal4 strip. Until the top cell gives its own, the routes are placeholders of 60 um (IN) and 15 um (OUT) with strips 1 um wider than the wire on each side, and ``sizes.json`` lists every part and whether the routes are placeholders.
+
+The capacitor, the switch and the resistor width each move the wiring, so the sizing passes repeat until the drawn wiring and the sizes agree, in three or four passes for the shipped plans. Where the 0.1 um width grid makes two passes hand each other's resistor back, the wider resistor is kept. An order whose switch outgrows the device data is given up, which happens to the stage-1-high order at a 600 MHz IF.
+
+The table below compares the estimate with signoff's extraction (``signoff extract`` of polyphase_filter and ring_mixer) of both plans as sized with the allowance, summing every capacitor on the node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Node
+     - Plan a, estimate and extracted
+     - Plan b, estimate and extracted
+   * - IN0
+     - 6.97 and 7.10 fF
+     - 6.93 and 7.05 fF
+   * - MID0
+     - 13.21 and 13.86 fF
+     - 13.08 and 13.76 fF
+   * - OUT0
+     - 6.62 and 6.08 fF
+     - 6.57 and 6.00 fF
+   * - IFP of the mixer
+     - 29.28 and 29.54 fF
+     - 18.98 and 18.58 fF
+   * - IFN of the mixer
+     - 28.83 and 28.73 fF
+     - 18.53 and 17.88 fF
 
 3. Switches
 ===========
@@ -124,4 +158,4 @@ The fault is planted by the ``[[fault]]`` entry filter_resistor_30 of ``signoff/
 6. Model limits
 ===============
 
-The filter model treats the mixer as a source resistance of R_eff plus half the RF source on each phase, which overstates the switch part by about a factor of two, and it carries a fixed parasitic allowance instead of the extracted wiring. Neither changes the image rejection of a symmetric filter, but both move the predicted gain. The kit's rppd mismatch library draws its samples with a mean one sigma high (0.5 % at 1 um by 4 um), which shifts every resistor together and is not in the model.
+The filter model treats the mixer as a source resistance of R_eff plus half the RF source on each phase, which overstates the switch part by about a factor of two. Its wiring allowance is an estimate of the drawn cells and placeholder routes, and it gives every phase the same value, while the top cell's routes differ from phase to phase. The switch's source and drain coupling, counted on IN as to ground, in fact runs to the RF rails. None of these changes the image rejection of a symmetric filter, but all of them move the predicted gain. The kit's rppd mismatch library draws its samples with a mean one sigma high (0.5 % at 1 um by 4 um), which shifts every resistor together and is not in the model.

@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from . import devices, ngspice, output, plan, pll, pump, sizing, switch
+from . import devices, ngspice, output, parasitics, plan, pll, pump, sizing, switch
 from . import filter as polyfilter
 from .devices import DATA
 from .measure import MeasureError
@@ -119,7 +119,8 @@ def main(argv=None):
         print(f"lagoon: {error}", file=sys.stderr)
         return 2
     except (devices.DeviceDataError, switch.SizingError, polyfilter.FilterError, sizing.DesignError,
-            ngspice.SimulationError, StudyError, pump.PumpError, pll.PllError, MeasureError) as error:
+            ngspice.SimulationError, StudyError, pump.PumpError, pll.PllError, MeasureError,
+            parasitics.RulesError) as error:
         print(f"lagoon: {error}", file=sys.stderr)
         return 1
     return 0

@@ -15,7 +15,6 @@ from .corners import CORNERS
 # ==============================================================================
 RF_SOURCE_OHM       = 100.0
 IF_LOAD_F           = 50e-15
-PARASITIC_F         = 5e-15
 SOURCE_OVER_R1      = 0.1
 GAIN_LOSS_DB        = 2.0
 MISMATCH_TARGET_DB  = 43.0
@@ -192,8 +191,10 @@ def simplex_minimum(cost, start, point_tolerance, cost_tolerance, iterations):
 # ==============================================================================
 # Capacitor: the smallest within the gain loss limit of an ideal source
 # ==============================================================================
-def gain_loss_db(if_hz, ratio_1, ratio_2, capacitance, factors, source=None):
-    """Loss at the IF against an ideal-source unloaded filter, at each corner."""
+def gain_loss_db(if_hz, ratio_1, ratio_2, capacitance, factors, parasitic, source=None):
+    """Loss at the IF against an ideal-source unloaded filter, at each corner.
+
+    The parasitic is the wiring on the IN, MID and OUT nodes (a polyphase.Parasitic)."""
     r1 = 1.0 / (2.0 * math.pi * if_hz * ratio_1 * capacitance)
     r2 = 1.0 / (2.0 * math.pi * if_hz * ratio_2 * capacitance)
     losses = {}
@@ -202,14 +203,14 @@ def gain_loss_db(if_hz, ratio_1, ratio_2, capacitance, factors, source=None):
         ideal = polyphase.symmetric_gain(if_hz, polyphase.WANTED, r1 * k1, capacitance * kc,
                                          r2 * k2, capacitance * kc, 1e-9, 0.0, 0.0)
         loaded = polyphase.symmetric_gain(if_hz, polyphase.WANTED, r1 * k1, capacitance * kc,
-                                          r2 * k2, capacitance * kc, here_source, PARASITIC_F, IF_LOAD_F)
+                                          r2 * k2, capacitance * kc, here_source, parasitic, IF_LOAD_F)
         losses[name] = float(20.0 * numpy.log10(abs(ideal) / abs(loaded)))
     return losses
 
 
-def smallest_capacitance(if_hz, ratio_1, ratio_2, factors):
+def smallest_capacitance(if_hz, ratio_1, ratio_2, factors, parasitic):
     def excess(capacitance):
-        return worst(gain_loss_db(if_hz, ratio_1, ratio_2, capacitance, factors))[1] - GAIN_LOSS_DB
+        return worst(gain_loss_db(if_hz, ratio_1, ratio_2, capacitance, factors, parasitic))[1] - GAIN_LOSS_DB
 
     if excess(CAPACITANCE_MAX_F) > 0:
         raise FilterError(f"no capacitor up to {CAPACITANCE_MAX_F * 1e12:g} pF keeps the loss within "
@@ -252,7 +253,7 @@ def element_values(sizes, corner="tt", passive=None, source=None, resistor_scale
     if source is None:
         source = sizes.source_ohm[corner]
     return polyphase.network(resistors[..., :4], capacitors[..., :4], resistors[..., 4:], capacitors[..., 4:],
-                             source, PARASITIC_F, IF_LOAD_F)
+                             source, sizes.parasitic, IF_LOAD_F)
 
 
 # ==============================================================================
@@ -268,10 +269,15 @@ class FilterSizes:
     r1_ohm: float
     r2_ohm: float
     geometry: Geometry
+    allowance: object
     passive: object = field(repr=False)
     if_hz: float = 0.0
     source_ohm: dict = field(default_factory=dict)
     factors: dict = field(default_factory=dict)
+
+    @property
+    def parasitic(self):
+        return self.allowance.nodes
 
     @property
     def pole_1_hz(self):
@@ -282,17 +288,23 @@ class FilterSizes:
         return self.if_hz * self.ratio_2
 
 
-def design(passive, if_hz, order, geometry=None):
-    """Poles, capacitor and resistances for one pole order, before the resistor width is set."""
-    if geometry is None:
-        capacitance = 230e-15
-        side = passive.cmim_square_side(capacitance)
-        r = 1.0 / (2.0 * math.pi * if_hz * capacitance)
-        length = passive.rppd_length(r, 1.0)
-        geometry = Geometry(1.0, length, length, side)
+def provisional(passive, if_hz):
+    """A first geometry, 230 fF and 1 um wide, and its resistance, to start the passes from."""
+    capacitance = 230e-15
+    side = passive.cmim_square_side(capacitance)
+    r = 1.0 / (2.0 * math.pi * if_hz * capacitance)
+    length = passive.rppd_length(r, 1.0)
+    return Geometry(1.0, length, length, side), r
+
+
+def design(passive, if_hz, order, geometry, parasitic):
+    """Poles, capacitor and resistances for one pole order, before the resistor width is set.
+
+    The corner spread is taken from geometry, and the gain loss with the parasitic
+    (a polyphase.Parasitic) on the nodes."""
     factors = corner_factors(passive, geometry)
     ratio_1, ratio_2, least = stagger(factors, order)
-    capacitance = smallest_capacitance(if_hz, ratio_1, ratio_2, factors)
+    capacitance = smallest_capacitance(if_hz, ratio_1, ratio_2, factors, parasitic)
     side = passive.cmim_square_side(capacitance)
     capacitance = passive.cmim_capacitance(side, side, "tt")
     r1 = 1.0 / (2.0 * math.pi * if_hz * ratio_1 * capacitance)

@@ -75,7 +75,7 @@ def describe(plan, design, data, passive, loop_design=None):
                                      for name in polyphase.RESISTORS},
             "rc_factor":            {name: {"r1": r1, "r2": r2, "c": c}
                                      for name, (r1, r2, c) in filter_sizes.factors.items()},
-            "parasitic_allowance_f": polyfilter.PARASITIC_F,
+            "parasitic_allowance":  allowance_section(filter_sizes.allowance),
             "if_load_f":            polyfilter.IF_LOAD_F,
             "least_ideal_irr_db":   filter_sizes.least_ideal_db,
             "orders":               design.orders,
@@ -116,6 +116,23 @@ def describe(plan, design, data, passive, loop_design=None):
         "charge_pump":   pump_section(loop_design),
         "loop_filter":   loop_section(loop_design),
     }
+
+
+def allowance_section(allowance):
+    """Wiring on each filter node kind, by part, and the routes it takes."""
+    routes = allowance.routes
+    section = {kind: dict({f"{part}_f": value for part, value in allowance.parts(kind).items()},
+                          total_f=allowance.total(kind))
+               for kind in ("IN", "MID", "OUT")}
+    section["mixer_rail"] = allowance.mixer_rail_name
+    section["routes"] = {
+        "in_length_um":         routes.in_length_um,
+        "out_length_um":        routes.out_length_um,
+        "in_shield_width_um":   routes.in_shield_width_um,
+        "out_shield_width_um":  routes.out_shield_width_um,
+        "placeholder":          routes.placeholder,
+    }
+    return section
 
 
 def _per_gain(table, digits=4):

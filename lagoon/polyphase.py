@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import functools
 import math
+from typing import NamedTuple
 
 import numpy
 import sympy
@@ -18,6 +19,24 @@ IMAGE  = -1j
 
 RESISTORS = tuple(f"R{stage}_{phase}" for stage in (1, 2) for phase in range(PHASES))
 CAPACITORS = tuple(f"C{stage}_{phase}" for stage in (1, 2) for phase in range(PHASES))
+
+
+class Parasitic(NamedTuple):
+    """Wiring capacitance to ground of every IN, MID and OUT node (F)."""
+    in_f: float
+    mid_f: float
+    out_f: float
+
+    @property
+    def nodes(self):
+        return [self.in_f] * PHASES + [self.mid_f] * PHASES + [self.out_f] * PHASES
+
+
+def node_kinds(parasitic):
+    """IN, MID and OUT values of a Parasitic, or of one value for every node."""
+    if isinstance(parasitic, Parasitic):
+        return parasitic
+    return Parasitic(parasitic, parasitic, parasitic)
 
 
 def node(kind, phase):
@@ -110,7 +129,8 @@ def network(r1, c1, r2, c2, source, parasitic, load):
     """Element values by name; scalars apply to every phase, sequences give one per phase.
 
     An array whose last axis holds the phases gives one network per entry of its
-    other axes, and the values of that element are then arrays."""
+    other axes, and the values of that element are then arrays.  The parasitic
+    is one value, one per node, or a Parasitic of IN, MID and OUT."""
     def spread(value, count=PHASES):
         values = numpy.asarray(value, dtype=float)
         values = numpy.broadcast_to(values, values.shape[:-1] + (count,))
@@ -122,6 +142,8 @@ def network(r1, c1, r2, c2, source, parasitic, load):
     for prefix, value in (("R1", r1), ("C1", c1), ("R2", r2), ("C2", c2)):
         for k, item in enumerate(spread(value)):
             values[f"{prefix}_{k}"] = item
+    if isinstance(parasitic, Parasitic):
+        parasitic = parasitic.nodes
     for index, value in enumerate(spread(parasitic, NODES)):
         values[f"CP_{index}"] = value
     for k, value in enumerate(spread(load)):
@@ -187,10 +209,13 @@ def gain_db(values, frequency_hz):
 
 
 def symmetric_gain(frequency_hz, sequence, r1, c1, r2, c2, source, parasitic, load):
-    """Closed-form sequence gain, for arrays of any matching shape."""
+    """Closed-form sequence gain, for arrays of any matching shape.
+
+    The parasitic is one value for every node or a Parasitic of IN, MID and OUT."""
     s = 2j * numpy.pi * numpy.asarray(frequency_hz, dtype=float)
     function = sequence_transfer()
-    return function(s, sequence, source, r1, c1, r2, c2, parasitic, parasitic, parasitic + load)
+    kinds = node_kinds(parasitic)
+    return function(s, sequence, source, r1, c1, r2, c2, kinds.in_f, kinds.mid_f, kinds.out_f + load)
 
 
 def symmetric_rejection_db(frequency_hz, r1, c1, r2, c2, source=1e-3, parasitic=0.0, load=0.0):

@@ -6,13 +6,13 @@ from dataclasses import dataclass, field, replace
 
 import numpy
 
+from . import devices, floorplan, parasitics, polyphase, ring, switch
 from . import filter as polyfilter
-from . import polyphase, ring, switch
 from .corners import BY_NAME, CORNERS
 
 RETURN_OVER_SOURCE = 20.0
 RETURN_WIDTH_UM    = 0.5
-GEOMETRY_PASSES    = 4
+GEOMETRY_PASSES    = 8
 
 # Footprints add a guard ring or keep-out to each drawn device, and the block
 # estimate multiplies their sum by a routing factor, which is the drawn block
@@ -92,28 +92,65 @@ def resistor_width(passive, filter_sizes, sources, draws):
 # ==============================================================================
 # One pole order
 # ==============================================================================
-def size_order(data, passive, plan, order, draws):
+def wiring(geometry, switch_sizes, routes):
+    """Wiring allowance of the filter and mixer drawn at these sizes."""
+    return parasitics.allowance(floorplan.filter_of(geometry), floorplan.mixer_of(switch_sizes), routes)
+
+
+def size_order(data, passive, plan, order, draws, routes):
+    """Sizes of one pole order, passed over until the drawn wiring and the sizes agree.
+
+    The first pass takes a provisional filter and the switch it would need."""
     if_hz = float(plan.if_hz)
     swapped = plan.lo_side == "high"
-    geometry = None
+    geometry, r_provisional = polyfilter.provisional(passive, if_hz)
+    allowance = wiring(geometry, switch.size(data, passive, plan, r_provisional), routes)
+    passes = []
     for _ in range(GEOMETRY_PASSES):
         ratio_1, ratio_2, least, capacitance, side, r1, r2, factors = \
-            polyfilter.design(passive, if_hz, order, geometry)
+            polyfilter.design(passive, if_hz, order, geometry, allowance.nodes)
         switch_sizes = switch.size(data, passive, plan, r1)
-        sources = switch_sources(data, passive, switch_sizes, "tt", swapped)
-        start = geometry or polyfilter.with_width(passive, polyfilter.WIDTH_MIN_UM, side, r1, r2)
+
+        # A wider switch loads IN with more of its own coupling, which asks for
+        # a larger capacitor and a wider switch again.  Where that runs away,
+        # the order is given up once the switch leaves the device data.
+        try:
+            sources = switch_sources(data, passive, switch_sizes, "tt", swapped)
+        except devices.DeviceDataError as error:
+            raise DesignError(f"the switch the wiring asks for can't be sized: {error}") from None
+
+        start = polyfilter.with_width(passive, polyfilter.WIDTH_MIN_UM, side, r1, r2) if not passes else geometry
         filter_sizes = polyfilter.FilterSizes(order, ratio_1, ratio_2, least, capacitance, r1, r2,
-                                              start, passive, if_hz,
+                                              start, allowance, passive, if_hz,
                                               {corner.name: switch_sizes.source_at(corner.name)
                                                for corner in CORNERS}, factors)
         fitted, tried = resistor_width(passive, filter_sizes, sources, draws)
         filter_sizes = replace(filter_sizes, geometry=fitted)
-        if fitted == geometry:
+        result = (switch_sizes, filter_sizes, tried, sources)
+        drawn = wiring(fitted, switch_sizes, routes)
+        passes.append(((geometry, allowance), result))
+        if (fitted, drawn) == (geometry, allowance):
             break
-        geometry = fitted
+
+        # The width grid can make two passes hand each other's resistor back.
+        # Of passes that repeat, the one with the widest resistor is kept.
+        repeats = [index for index, (inputs, _) in enumerate(passes) if inputs == (fitted, drawn)]
+        if repeats:
+            result = widest([entry[1] for entry in passes[repeats[0]:]])
+            break
+        geometry, allowance = fitted, drawn
+    else:
+        raise DesignError(f"the sizes and the drawn wiring do not settle in {GEOMETRY_PASSES} passes")
+
+    switch_sizes, filter_sizes, tried, sources = result
     mismatch = polyfilter.mismatch_rejections(filter_sizes, sources, draws)
     faults = polyfilter.faulted_rejections(filter_sizes)
     return switch_sizes, filter_sizes, tried, mismatch, faults
+
+
+def widest(results):
+    """The pass result whose filter has the widest resistors."""
+    return max(results, key=lambda result: result[1].geometry.width_um)
 
 
 def pick_order(results):
@@ -130,12 +167,14 @@ def pick_order(results):
 # ==============================================================================
 # Whole design
 # ==============================================================================
-def size(data, passive, plan):
+def size(data, passive, plan, routes=None):
+    """The design of a plan, with the top cell's routes (placeholders unless given)."""
+    routes = routes or parasitics.Routes()
     draws = polyfilter.normal_draws()
     results = {}
     for order in polyfilter.ORDERS:
         try:
-            results[order] = size_order(data, passive, plan, order, draws)
+            results[order] = size_order(data, passive, plan, order, draws, routes)
         except (polyfilter.FilterError, DesignError, switch.SizingError) as error:
             results[order] = error
     errors = {order: result for order, result in results.items() if isinstance(result, Exception)}
@@ -180,7 +219,7 @@ def rejection_per_corner(design):
 def gain_loss_per_corner(design):
     filter_sizes = design.filter
     losses = polyfilter.gain_loss_db(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2,
-                                     filter_sizes.capacitance_f, filter_sizes.factors,
+                                     filter_sizes.capacitance_f, filter_sizes.factors, filter_sizes.parasitic,
                                      source=filter_sizes.source_ohm)
     return losses
 

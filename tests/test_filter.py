@@ -6,7 +6,7 @@ import math
 import numpy
 import pytest
 
-from lagoon import sizing, switch
+from lagoon import polyphase, sizing, switch
 from lagoon import filter as polyfilter
 from conftest import ROOT, design_of
 
@@ -112,15 +112,27 @@ def test_simplex_search_of_the_poles_matches_scipy(design, order, start):
 def test_capacitor_is_the_smallest_within_the_loss(design):
     filter_sizes = design.filter
     smallest = polyfilter.smallest_capacitance(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2,
-                                               filter_sizes.factors)
+                                               filter_sizes.factors, filter_sizes.parasitic)
     losses = polyfilter.gain_loss_db(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2, smallest,
-                                     filter_sizes.factors)
+                                     filter_sizes.factors, filter_sizes.parasitic)
     assert max(losses.values()) == pytest.approx(polyfilter.GAIN_LOSS_DB, abs=1e-3)
     below = polyfilter.gain_loss_db(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2, 0.98 * smallest,
-                                    filter_sizes.factors)
+                                    filter_sizes.factors, filter_sizes.parasitic)
     assert max(below.values()) > polyfilter.GAIN_LOSS_DB
     assert filter_sizes.capacitance_f >= smallest
-    assert 200e-15 < filter_sizes.capacitance_f < 260e-15
+    assert 240e-15 < filter_sizes.capacitance_f < 290e-15
+
+
+def test_capacitor_follows_the_wiring(design):
+    # The former fixed 5 fF on every node gave 226.7 fF; the drawn wiring,
+    # most of it on IN, asks for more.
+    filter_sizes = design.filter
+    arguments = (filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2, filter_sizes.factors)
+    fixed = polyfilter.smallest_capacitance(*arguments, polyphase.Parasitic(5e-15, 5e-15, 5e-15))
+    drawn = polyfilter.smallest_capacitance(*arguments, filter_sizes.parasitic)
+    assert fixed * 1e15 == pytest.approx(226.7, rel=0.01)
+    assert drawn > 1.1 * fixed
+    assert filter_sizes.parasitic.in_f > 5.0 * 5e-15
 
 
 def test_resistors_set_the_poles(design):

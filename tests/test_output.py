@@ -46,6 +46,18 @@ def test_size_writes_three_consistent_files(run_lagoon, tmp_path, name, side):
     assert f".param switch_width       = {mixer['switch_width_um']}u" in spice
     assert f".param filter_r1_width    = {filter_sizes['resistor_width_um']}u" in spice
 
+    allowance = filter_sizes["parasitic_allowance"]
+    assert "parasitic_allowance_f" not in filter_sizes
+    assert set(allowance["IN"]) == {"filter_cell_f", "mixer_rail_f", "route_f", "total_f"}
+    assert set(allowance["MID"]) == {"filter_cell_f", "total_f"}
+    assert set(allowance["OUT"]) == {"filter_cell_f", "route_f", "total_f"}
+    for kind in ("IN", "MID", "OUT"):
+        parts = {name: value for name, value in allowance[kind].items() if name != "total_f"}
+        assert allowance[kind]["total_f"] / sum(parts.values()) == pytest.approx(1.0, abs=1e-12)
+        assert min(parts.values()) > 1e-15
+    assert allowance["mixer_rail"] in ("IFP", "IFN")
+    assert allowance["routes"]["placeholder"] is True
+
     predicted = described["predicted"]
     assert set(predicted["irr_db"]) == {"tt", "ss", "ff"}
     assert set(predicted["gain_loss_db"]) == {"tt", "ss", "ff"}
