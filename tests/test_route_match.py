@@ -7,11 +7,16 @@ import subprocess
 import pytest
 
 from lagoon import drawn, netcaps
-from conftest import ROOT, build_plan
+from conftest import ROOT, build_plan, design_of
 
 PLANS       = ["a", "b"]
 ROUTE_WIDTH = 1.2
 FILTER_PINS = "IN0 IN1 IN2 IN3 OUT0 OUT1 OUT2 OUT3 VSS".split()
+
+# The wiring allowance may miss an extracted IN net by 10 %.  Its smallest
+# part, the filter cell's own wiring, is about 14 % of IN, so a part lost or
+# counted twice fails.
+ALLOWANCE_TOLERANCE = 0.10
 
 
 @pytest.fixture(scope="module", params=PLANS)
@@ -74,3 +79,19 @@ def test_extracted_capacitance_alike(built, pins):
     worst, fraction = netcaps.worst_deviation(values)
     print(rows)
     assert netcaps.alike(values), f"{worst} is {100.0 * fraction:.2f} % from the mean; {rows}"
+
+
+# ==============================================================================
+# Wiring allowance against the extracted IN net
+# ==============================================================================
+def test_input_allowance_against_extraction(built):
+    # Both count every coupling capacitor as to ground
+    plan, _, _ = built
+    allowance = design_of(plan).filter.allowance
+    values, rows = totals(built, ["IN0"])
+    (measured,) = values.values()
+    estimate = allowance.total("IN")
+    parts = ", ".join(f"{part} {value * 1e15:.2f} fF" for part, value in allowance.parts("IN").items())
+    print(f"plan {plan}: IN allowance {estimate * 1e15:.2f} fF ({parts}), extracted {measured * 1e15:.2f} fF, "
+          f"{100.0 * (estimate / measured - 1.0):+.1f} %")
+    assert estimate / measured == pytest.approx(1.0, abs=ALLOWANCE_TOLERANCE), rows
