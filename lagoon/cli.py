@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from . import devices, ngspice, output, plan, pll, pump, sizing, switch
+from . import devices, floorplan, ngspice, output, parasitics, plan, pll, pump, sizing, switch
 from . import filter as polyfilter
 from .devices import DATA
 from .measure import MeasureError
@@ -31,6 +31,16 @@ def command_size(arguments):
           f"{predicted['sizing_percentile']:g}th percentile of {predicted['sizing_draws']} "
           f"{predicted['irr_mismatch_p2_5_db']:.1f} dB, "
           f"worst of {predicted['mismatch_samples']} {predicted['irr_mismatch_worst_db']:.1f} dB")
+    losses, limit = predicted["gain_loss_db"], predicted["gain_loss_limit_db"]
+    over = {corner: loss for corner, loss in losses.items() if loss > limit}
+    if over:
+        corners = ", ".join(f"{loss:.2f} dB at {corner}" for corner, loss in over.items())
+        print(f"{frequency_plan.path}: miss, gain loss with the drawn wiring {corners}, over the {limit:g} dB "
+              f"of the capacitor rule (its own allowance gives {max(predicted['gain_loss_rule_db'].values()):.2f} dB)")
+    block = description["downconverter"]["if_routes"]
+    if not block["fits_box"]:
+        print(f"{frequency_plan.path}: miss, the top cell needs {block['width_um']:.2f} um by "
+              f"{block['height_um']:.2f} um for its IF routes, over the {floorplan.BOX_SIDE_UM:g} um box")
     charge_pump, loop_filter = description["charge_pump"], description["loop_filter"]
     figures = loop_filter["predicted"]
     print(f"{frequency_plan.path}: pump {charge_pump['current_a'] * 1e6:g} uA, worst mismatch of "
@@ -122,7 +132,8 @@ def main(argv=None):
         print(f"lagoon: {error}", file=sys.stderr)
         return 2
     except (devices.DeviceDataError, switch.SizingError, polyfilter.FilterError, sizing.DesignError,
-            ngspice.SimulationError, StudyError, pump.PumpError, pll.PllError, MeasureError) as error:
+            ngspice.SimulationError, StudyError, pump.PumpError, pll.PllError, MeasureError,
+            parasitics.RulesError, floorplan.FloorplanError) as error:
         print(f"lagoon: {error}", file=sys.stderr)
         return 1
     return 0

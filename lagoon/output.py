@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 
 from . import filter as polyfilter
-from . import loop
+from . import floorplan, loop
 from . import pll, polyphase, pump, sizing, stacks, switch
 
 FILES = ("sizes.json", "sizes.tcl", "sizes.spice")
@@ -75,7 +75,8 @@ def describe(plan, design, data, passive, loop_design=None):
                                      for name in polyphase.RESISTORS},
             "rc_factor":            {name: {"r1": r1, "r2": r2, "c": c}
                                      for name, (r1, r2, c) in filter_sizes.factors.items()},
-            "parasitic_allowance_f": polyfilter.PARASITIC_F,
+            "parasitic_allowance":  allowance_section(filter_sizes.allowance),
+            "rule_allowance_f":     polyfilter.RULE_PARASITIC_F,
             "if_load_f":            polyfilter.IF_LOAD_F,
             "least_ideal_irr_db":   filter_sizes.least_ideal_db,
             "orders":               design.orders,
@@ -83,6 +84,8 @@ def describe(plan, design, data, passive, loop_design=None):
         "predicted": {
             "irr_db":               _rounded(sizing.rejection_per_corner(design)),
             "gain_loss_db":         _rounded(sizing.gain_loss_per_corner(design)),
+            "gain_loss_rule_db":    _rounded(sizing.gain_loss_per_corner(design, polyfilter.RULE_PARASITIC_F)),
+            "gain_loss_limit_db":   polyfilter.GAIN_LOSS_DB,
             "cg_db":                _rounded({name: cg for name, (cg, _) in rings.items()}),
             "irr_db_rings":         _rounded({name: irr for name, (_, irr) in rings.items()}),
             "irr_mismatch_worst_db":  round(float(design.mismatch_db.min()), 4),
@@ -117,9 +120,38 @@ def describe(plan, design, data, passive, loop_design=None):
             "device_area_um2":      round(devices_um2, 1),
             "block_area_um2":       round(block_um2, 1),
             "box_um2":              sizing.BOX_SIDE_UM ** 2,
+            "if_routes":            routes_section(floorplan.top_routes(design)),
         },
         "charge_pump":   pump_section(loop_design),
         "loop_filter":   loop_section(loop_design),
+    }
+
+
+def allowance_section(allowance):
+    """Wiring on each filter node kind, by part, and the routes it takes."""
+    routes = allowance.routes
+    section = {kind: dict({f"{part}_f": value for part, value in allowance.parts(kind).items()},
+                          total_f=allowance.total(kind))
+               for kind in ("IN", "MID", "OUT")}
+    section["mixer_rail"] = allowance.mixer_rail_name
+    section["routes"] = {
+        "in_length_um":         routes.in_length_um,
+        "out_length_um":        routes.out_length_um,
+        "in_shield_width_um":   routes.in_shield_width_um,
+        "out_shield_width_um":  routes.out_shield_width_um,
+    }
+    return section
+
+
+def routes_section(top):
+    """Route lengths and block outline as the top-cell generator will draw them."""
+    return {
+        "in_length_um":         round(top.in_length_um, 4),
+        "out_length_um":        round(top.out_length_um, 4),
+        "centre_gap_um":        round(top.centre_gap_um, 4),
+        "width_um":             round(top.width_um, 4),
+        "height_um":            round(top.height_um, 4),
+        "fits_box":             top.fits,
     }
 
 

@@ -6,13 +6,13 @@ from dataclasses import dataclass, field, replace
 
 import numpy
 
+from . import floorplan, parasitics, polyphase, ring, switch
 from . import filter as polyfilter
-from . import polyphase, ring, switch
 from .corners import BY_NAME, CORNERS
 
 RETURN_OVER_SOURCE = 20.0
 RETURN_WIDTH_UM    = 0.5
-GEOMETRY_PASSES    = 4
+GEOMETRY_PASSES    = 6
 
 # Footprints add a guard ring or keep-out to each drawn device, and the block
 # estimate multiplies their sum by a routing factor, which is the drawn block
@@ -22,7 +22,7 @@ CMIM_KEEPOUT_UM    = 1.2
 RPPD_FRAME_UM      = (1.48, 2.34)
 SWITCH_FRAME_UM    = (1.08, 1.54)
 ROUTING_FACTOR     = 2.8
-BOX_SIDE_UM        = 150.0
+BOX_SIDE_UM        = floorplan.BOX_SIDE_UM
 
 
 class DesignError(Exception):
@@ -42,6 +42,7 @@ class Design:
     return_length_um: float = 0.0
     return_ohm: dict = field(default_factory=dict)
     dummy_side_um: float = 0.0
+    top: object = None
 
     @property
     def swapped(self):
@@ -78,8 +79,10 @@ def mismatch_run(data, passive, filter_sizes, switch_sizes, swapped, draws, resi
     return polyfilter.mismatch_rejections(filter_sizes, sources, draws, corner, resistor_fault)
 
 
-def resistor_width(passive, filter_sizes, sources, draws):
-    """Narrowest width on the grid whose 2.5th percentile of the draws meets the mismatch target."""
+def resistor_width(passive, filter_sizes, sources, draws, wiring=None):
+    """Narrowest width on the grid whose 2.5th percentile of the draws meets the mismatch target.
+
+    With wiring (a geometry to its Allowance), each trial width carries its own drawn wiring."""
     draws = polyfilter.checked_draws(draws)
     tried = {}
     width = polyfilter.WIDTH_MIN_UM
@@ -87,6 +90,8 @@ def resistor_width(passive, filter_sizes, sources, draws):
         geometry = polyfilter.with_width(passive, round(width, 3), filter_sizes.geometry.cap_side_um,
                                          filter_sizes.r1_ohm, filter_sizes.r2_ohm)
         trial = replace(filter_sizes, geometry=geometry)
+        if wiring is not None:
+            trial = replace(trial, allowance=wiring(geometry))
         figure = polyfilter.sizing_percentile(polyfilter.mismatch_rejections(trial, sources, draws))
         tried[round(width, 3)] = figure
         if figure >= polyfilter.MISMATCH_TARGET_DB:
@@ -101,7 +106,19 @@ def resistor_width(passive, filter_sizes, sources, draws):
 # ==============================================================================
 # One pole order
 # ==============================================================================
-def size_order(data, passive, plan, order, draws):
+def wiring(geometry, switch_sizes, top):
+    """Wiring allowance of the filter and mixer drawn at these sizes, with the top cell's routes."""
+    filter_plan, mixer_plan = floorplan.filter_of(geometry), floorplan.mixer_of(switch_sizes)
+    drawn = floorplan.route_plan(filter_plan, mixer_plan, top)
+    routes = parasitics.Routes(drawn.in_length_um, drawn.out_length_um)
+    return parasitics.allowance(filter_plan, mixer_plan, routes)
+
+
+def size_order(data, passive, plan, order, draws, top):
+    """Sizes of one pole order, passed over until the resistor geometry repeats.
+
+    The capacitor and the switch follow the rule's fixed allowance, and the
+    width search and every figure after it the drawn wiring."""
     if_hz = float(plan.if_hz)
     swapped = plan.lo_side == "high"
     geometry = None
@@ -111,16 +128,22 @@ def size_order(data, passive, plan, order, draws):
             polyfilter.design(passive, if_hz, order, geometry)
         switch_sizes = switch.size(data, passive, plan, r1)
         sources = switch_sources(data, passive, switch_sizes, "tt", swapped, known)
-        start = geometry or polyfilter.with_width(passive, polyfilter.WIDTH_MIN_UM, side, r1, r2)
+
+        def drawn(trial):
+            return wiring(trial, switch_sizes, top)
+
+        start = polyfilter.with_width(passive, polyfilter.WIDTH_MIN_UM, side, r1, r2)
         filter_sizes = polyfilter.FilterSizes(order, ratio_1, ratio_2, least, capacitance, r1, r2,
-                                              start, passive, if_hz,
+                                              start, drawn(start), passive, if_hz,
                                               {corner.name: switch_sizes.source_at(corner.name)
                                                for corner in CORNERS}, factors)
-        fitted, tried = resistor_width(passive, filter_sizes, sources, draws)
-        filter_sizes = replace(filter_sizes, geometry=fitted)
+        fitted, tried = resistor_width(passive, filter_sizes, sources, draws, drawn)
+        filter_sizes = replace(filter_sizes, geometry=fitted, allowance=drawn(fitted))
         if fitted == geometry:
             break
         geometry = fitted
+    else:
+        raise DesignError(f"the resistor geometry does not settle in {GEOMETRY_PASSES} passes")
     rejections = polyfilter.mismatch_rejections(filter_sizes, sources, draws)
     faults = polyfilter.faulted_rejections(filter_sizes)
     return switch_sizes, filter_sizes, tried, rejections, faults
@@ -141,12 +164,14 @@ def pick_order(results):
 # Whole design
 # ==============================================================================
 def size(data, passive, plan):
+    """The design of a plan, its wiring taken from the cells and the top cell drawn at its sizes."""
     draws = polyfilter.normal_draws()
+    top = top_sizes(passive, plan)
     results = {}
     for order in polyfilter.ORDERS:
         try:
-            results[order] = size_order(data, passive, plan, order, draws)
-        except (polyfilter.FilterError, DesignError, switch.SizingError) as error:
+            results[order] = size_order(data, passive, plan, order, draws, top)
+        except (polyfilter.FilterError, DesignError, switch.SizingError, floorplan.FloorplanError) as error:
             results[order] = error
     errors = {order: result for order, result in results.items() if isinstance(result, Exception)}
     results = {order: result for order, result in results.items() if not isinstance(result, Exception)}
@@ -156,7 +181,7 @@ def size(data, passive, plan):
     switch_sizes, filter_sizes, tried, rejections, faults = results[order]
 
     design = Design(plan, switch_sizes, filter_sizes, tried, polyfilter.compared_samples(rejections), rejections,
-                    faults)
+                    faults, top=top)
     for other, result in results.items():
         design.orders[other] = {
             "least_ideal_db": result[1].least_ideal_db,
@@ -169,11 +194,21 @@ def size(data, passive, plan):
     return design
 
 
-def returns(design, passive):
-    """DC returns of at least 20 times the RF source at every corner, and the dummy loads."""
+def return_length(passive):
+    """DC return of at least 20 times the RF source at every corner."""
     target = RETURN_OVER_SOURCE * switch.RF_SOURCE_OHM
-    design.return_length_um = max(passive.rppd_length(target, RETURN_WIDTH_UM, corner.name)
-                                  for corner in CORNERS)
+    return max(passive.rppd_length(target, RETURN_WIDTH_UM, corner.name) for corner in CORNERS)
+
+
+def top_sizes(passive, plan):
+    """Returns, dummy loads and Q order, which the top cell draws around the mixers and the filter."""
+    return floorplan.TopSizes(RETURN_WIDTH_UM, return_length(passive), passive.cmim_square_side(polyfilter.IF_LOAD_F),
+                              plan.lo_side == "high")
+
+
+def returns(design, passive):
+    """DC returns and dummy loads of the design."""
+    design.return_length_um = return_length(passive)
     design.return_ohm = {corner.name: passive.rppd_resistance(RETURN_WIDTH_UM, design.return_length_um, corner.name)
                          for corner in CORNERS}
     design.dummy_side_um = passive.cmim_square_side(polyfilter.IF_LOAD_F)
@@ -188,12 +223,15 @@ def rejection_per_corner(design):
             for corner in CORNERS}
 
 
-def gain_loss_per_corner(design):
+def gain_loss_per_corner(design, parasitic=None):
+    """Loss behind the switch at each corner, with the drawn wiring unless another allowance is given."""
     filter_sizes = design.filter
-    losses = polyfilter.gain_loss_db(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2,
-                                     filter_sizes.capacitance_f, filter_sizes.factors,
-                                     source=filter_sizes.source_ohm)
-    return losses
+    if parasitic is None:
+        parasitic = filter_sizes.parasitic
+    return polyfilter.gain_loss_db(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2,
+                                   filter_sizes.capacitance_f, filter_sizes.factors, parasitic,
+                                   source=filter_sizes.source_ohm)
+
 
 
 def ring_figures_per_corner(design, data):

@@ -111,16 +111,31 @@ def test_simplex_search_of_the_poles_matches_scipy(design, order, start):
 # ==============================================================================
 def test_capacitor_is_the_smallest_within_the_loss(design):
     filter_sizes = design.filter
+    rule = polyfilter.RULE_PARASITIC_F
     smallest = polyfilter.smallest_capacitance(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2,
-                                               filter_sizes.factors)
+                                               filter_sizes.factors, rule)
     losses = polyfilter.gain_loss_db(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2, smallest,
-                                     filter_sizes.factors)
+                                     filter_sizes.factors, rule)
     assert max(losses.values()) == pytest.approx(polyfilter.GAIN_LOSS_DB, abs=1e-3)
     below = polyfilter.gain_loss_db(filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2, 0.98 * smallest,
-                                    filter_sizes.factors)
+                                    filter_sizes.factors, rule)
     assert max(below.values()) > polyfilter.GAIN_LOSS_DB
     assert filter_sizes.capacitance_f >= smallest
     assert 200e-15 < filter_sizes.capacitance_f < 260e-15
+
+
+def test_capacitor_keeps_the_rule_allowance(design):
+    # The rule's 5 fF on every node gives 226.7 fF.  The drawn wiring, most of
+    # it on IN, would ask for more, and the block would then outgrow its box.
+    filter_sizes = design.filter
+    arguments = (filter_sizes.if_hz, filter_sizes.ratio_1, filter_sizes.ratio_2, filter_sizes.factors)
+    rule = polyfilter.smallest_capacitance(*arguments, polyphase.Parasitic(5e-15, 5e-15, 5e-15))
+    drawn = polyfilter.smallest_capacitance(*arguments, filter_sizes.parasitic)
+    assert polyfilter.RULE_PARASITIC_F == 5e-15
+    assert rule * 1e15 == pytest.approx(226.7, rel=0.01)
+    assert filter_sizes.capacitance_f == pytest.approx(rule, rel=0.01)
+    assert drawn > 1.1 * rule
+    assert filter_sizes.parasitic.in_f > 5.0 * 5e-15
 
 
 def test_resistors_set_the_poles(design):

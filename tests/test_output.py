@@ -47,9 +47,36 @@ def test_size_writes_three_consistent_files(run_lagoon, tmp_path, name, side):
     assert f".param switch_width       = {mixer['switch_width_um']}u" in spice
     assert f".param filter_r1_width    = {filter_sizes['resistor_width_um']}u" in spice
 
+    allowance = filter_sizes["parasitic_allowance"]
+    assert "parasitic_allowance_f" not in filter_sizes
+    assert set(allowance["IN"]) == {"filter_cell_f", "mixer_rail_f", "route_f", "total_f"}
+    assert set(allowance["MID"]) == {"filter_cell_f", "total_f"}
+    assert set(allowance["OUT"]) == {"filter_cell_f", "route_f", "total_f"}
+    for kind in ("IN", "MID", "OUT"):
+        parts = {name: value for name, value in allowance[kind].items() if name != "total_f"}
+        assert allowance[kind]["total_f"] / sum(parts.values()) == pytest.approx(1.0, abs=1e-12)
+        assert min(parts.values()) > 1e-15
+    assert allowance["mixer_rail"] in ("IFP", "IFN")
+    routes = described["downconverter"]["if_routes"]
+    assert allowance["routes"]["in_length_um"] == pytest.approx(routes["in_length_um"], abs=1e-4)
+    assert allowance["routes"]["out_length_um"] == pytest.approx(routes["out_length_um"], abs=1e-4)
+    assert (allowance["routes"]["in_shield_width_um"], allowance["routes"]["out_shield_width_um"]) == \
+        pytest.approx((2.4, 2.2))
+    assert routes["width_um"] <= 150.0 and routes["height_um"] <= 150.0
+    assert filter_sizes["rule_allowance_f"] == polyfilter.RULE_PARASITIC_F
+
     predicted = described["predicted"]
     assert set(predicted["irr_db"]) == {"tt", "ss", "ff"}
-    assert set(predicted["gain_loss_db"]) == {"tt", "ss", "ff"}
+    assert set(predicted["gain_loss_db"]) == set(predicted["gain_loss_rule_db"]) == {"tt", "ss", "ff"}
+    assert predicted["gain_loss_limit_db"] == polyfilter.GAIN_LOSS_DB
+    assert max(predicted["gain_loss_rule_db"].values()) <= polyfilter.GAIN_LOSS_DB + 1e-3
+    for corner, loss in predicted["gain_loss_db"].items():
+        assert loss > predicted["gain_loss_rule_db"][corner]
+    over = {corner: loss for corner, loss in predicted["gain_loss_db"].items() if loss > polyfilter.GAIN_LOSS_DB}
+    misses = [line for line in result.stdout.splitlines() if "miss, gain loss with the drawn wiring" in line]
+    assert len(misses) == (1 if over else 0)
+    for corner, loss in over.items():
+        assert f"{loss:.2f} dB at {corner}" in misses[0]
     assert predicted["mismatch_samples"] == 40
     assert predicted["mismatch_seed"] == polyfilter.MISMATCH_SEED
     assert predicted["sizing_draws"] == 400
