@@ -29,7 +29,8 @@ def describe(plan, design, data, passive, loop_design=None):
     resistor, corner, faulted = polyfilter.worst_fault(design.faults)
     tt_nominal, tt_worst = sizing.fault_at_tt(design, data, passive, resistor)
     deepest_tt = polyfilter.worst({name: row["tt"] for name, row in design.faults.items()}, largest=False)
-    devices_um2, block_um2 = sizing.area(design)
+    devices_um2 = sizing.area(design)
+    top = floorplan.top_routes(design)
     q_order = "swapped" if design.swapped else "straight"
     rings = sizing.ring_figures_per_corner(design, data)
     return {
@@ -118,9 +119,9 @@ def describe(plan, design, data, passive, loop_design=None):
             "dummy_width_um":       design.dummy_side_um,
             "dummy_length_um":      design.dummy_side_um,
             "device_area_um2":      round(devices_um2, 1),
-            "block_area_um2":       round(block_um2, 1),
+            "block_area_um2":       round(top.width_um * top.height_um, 1),
             "box_um2":              sizing.BOX_SIDE_UM ** 2,
-            "if_routes":            routes_section(floorplan.top_routes(design)),
+            "if_routes":            routes_section(top),
         },
         "charge_pump":   pump_section(loop_design),
         "loop_filter":   loop_section(loop_design),

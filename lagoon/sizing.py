@@ -14,14 +14,10 @@ RETURN_OVER_SOURCE = 20.0
 RETURN_WIDTH_UM    = 0.5
 GEOMETRY_PASSES    = 6
 
-# Footprints add a guard ring or keep-out to each drawn device, and the block
-# estimate multiplies their sum by a routing factor, which is the drawn block
-# over its device sum for plan a (14,777 over 5,282 um2) and plan b (12,463
-# over 4,400 um2), rounded.
+# Footprints add a guard ring or keep-out to each drawn device
 CMIM_KEEPOUT_UM    = 1.2
 RPPD_FRAME_UM      = (1.48, 2.34)
 SWITCH_FRAME_UM    = (1.08, 1.54)
-ROUTING_FACTOR     = 2.8
 BOX_SIDE_UM        = floorplan.BOX_SIDE_UM
 
 
@@ -269,7 +265,7 @@ def fault_at_tt(design, data, passive, resistor):
 
 
 def area(design):
-    """Drawn device area with keep-outs, and the block estimate."""
+    """Drawn device area with keep-outs."""
     switch_sizes, geometry = design.switch, design.filter.geometry
     pitch = switch_sizes.length_um + 0.38
     core = (switch_sizes.fingers - 1) * pitch + switch_sizes.length_um + 0.68
@@ -289,4 +285,4 @@ def area(design):
                + rppd(geometry.width_um, geometry.r2_length_um, 4)
                + rppd(RETURN_WIDTH_UM, design.return_length_um, 2)
                + cmim(design.dummy_side_um, 2))
-    return devices, devices * ROUTING_FACTOR
+    return devices

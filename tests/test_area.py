@@ -28,5 +28,5 @@ def test_block_estimate_against_drawn_block(name, tmp_path):
     drawn = box.width() * box.height()
     estimate = description["downconverter"]["block_area_um2"]
     print(f"plan {name}: drawn {box.width():.2f} x {box.height():.2f} um = {drawn:.0f} um2, estimate {estimate:.0f} um2")
-    assert estimate == pytest.approx(drawn, rel=0.05)
+    assert estimate == pytest.approx(drawn, rel=0.002)
     assert drawn <= sizing.BOX_SIDE_UM ** 2

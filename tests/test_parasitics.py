@@ -389,3 +389,23 @@ def test_estimates_against_extraction(tmp_path):
         print(f"{node}: estimate {estimate * 1e15:.2f} fF, extracted {measured * 1e15:.2f} fF "
               f"({100.0 * (estimate / measured - 1.0):+.1f} %)")
         assert estimate / measured == pytest.approx(1.0, abs=0.25)
+
+
+# ==============================================================================
+# Gain loss with the drawn wiring against the capacitor rule's limit
+# ==============================================================================
+# The capacitor is chosen on the fixed node allowance, because sized on the
+# drawn wiring it grows the block past the box.  With the drawn wiring the
+# filter loses a little more than the rule allows.
+@pytest.mark.xfail(reason="miss:sizing:gain_loss_drawn_wiring: with the drawn wiring the shipped plans lose "
+                          "2.27 dB at ss against the 2 dB of the capacitor rule", strict=True)
+@pytest.mark.parametrize("name", ["a", "b"])
+def test_drawn_gain_loss_within_the_rule(name):
+    from lagoon import filter as polyfilter
+    losses = sizing.gain_loss_per_corner(design_of(name))
+    print(f"plan {name}: gain loss with the drawn wiring {losses}")
+    assert max(losses.values()) <= polyfilter.GAIN_LOSS_DB
+
+
+def test_gain_loss_miss_is_listed():
+    assert "miss:sizing:gain_loss_drawn_wiring" in (ROOT / "signoff" / "pending").read_text().split()

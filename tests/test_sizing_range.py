@@ -32,7 +32,7 @@ def test_plan_in_range_is_sized(case):
           f"of {design.switch.coupling_side_um} um, R1 {design.filter.r1_ohm:.0f} ohm, "
           f"width {design.filter.geometry.width_um} um, 2.5th percentile {design.percentile_db:.2f} dB, "
           f"worst of 40 {design.mismatch_db.min():.2f} dB, "
-          f"block estimate {sizing.area(design)[1]:.0f} um2")
+          f"device area {sizing.area(design):.0f} um2")
 
 
 def pll_listed(case):
