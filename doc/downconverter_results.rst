@@ -5,7 +5,7 @@ Downconverter Results After Extraction
 1. Design
 =========
 
-The downconverter is measured on the netlists that signoff extracts from the layouts of both frequency plans. Two benches drive it as Section 4 of the architecture sets out: a 100 ohm differential RF source, AC coupled, at -30 dBm available, a sine of vdd/2 peak from 50 ohm on each LO pin with Q lagging I by 90 degrees, VG at half of vdd, and 50 fF on IFP and on IFN.
+The downconverter is measured on the netlists that signoff extracts, with wire resistance, from the layouts of both frequency plans. In the top cell the four IN routes from the mixers' IF rails to the filter are drawn to one length on Metal5 over a grounded Metal4 strip, and the four OUT routes to one length on Metal3 under a grounded Metal4 cover, each into the same stack and TopMetal1 feed of a block pin or a dummy load. The filter is placed mirrored, its OUT wires are covered and its IN channels shielded on Metal5. The benches run with the KLU solver, which gives the same figures as the default solver to the last printed digit in about half the time. Two benches drive it as Section 4 of the architecture sets out: a 100 ohm differential RF source, AC coupled, at -30 dBm available, a sine of vdd/2 peak from 50 ohm on each LO pin with Q lagging I by 90 degrees, VG at half of vdd, and 50 fF on IFP and on IFN.
 
 The table below gives where each part lives.
 
@@ -34,7 +34,7 @@ Each bench was checked on ideal models in ``tests/test_bench_models.py``. An ide
 3. Results
 ==========
 
-The figures below come from ``signoff run signoff/downconverter.toml`` for downconverter-a and with ``-D plan=b`` for downconverter-b, on 2026-12-21, after the coupling capacitors' bottom plates were moved to the LO side. Mismatch columns give the worst of 40 samples at tt. Every binding row and every stretch row is met for both plans.
+The figures below come from ``signoff run signoff/downconverter.toml`` for downconverter-a and with ``-D plan=b`` for downconverter-b on 2026-12-22, the last runs of the matched top cell with the resistor width on the 2.5th percentile of 400 draws (1.7 um for plan a, 1.5 um for plan b). Mismatch columns give the worst of 40 samples at tt. Every binding row and every stretch row is met for both plans, and the planted resistor fault is caught on both, at ss with 28.66 dB (plan a) and 28.21 dB (plan b).
 
 .. list-table::
    :header-rows: 1
@@ -47,46 +47,46 @@ The figures below come from ``signoff run signoff/downconverter.toml`` for downc
      - Worst of 40 (median)
      - Limit (stretch)
    * - irr_db, plan a
-     - 43.17
-     - 48.45
-     - 47.74
-     - 40.46 (42.98)
+     - 43.97
+     - 45.37
+     - 47.52
+     - 42.05 (43.80)
      - at least 30 (40)
    * - irr_db, plan b
-     - 42.47
-     - 50.59
-     - 46.23
-     - 40.08 (42.31)
+     - 43.43
+     - 44.96
+     - 47.33
+     - 40.43 (43.59)
      - at least 30 (40)
    * - cg_db, plan a
-     - -0.96
-     - -0.43
-     - -1.85
-     - -0.99 (-0.97)
+     - -1.45
+     - -0.89
+     - -2.33
+     - -1.48 (-1.45)
      - at least -20
    * - cg_db, plan b
-     - -0.55
-     - -0.07
-     - -1.22
-     - -0.59 (-0.55)
+     - -1.02
+     - -0.45
+     - -1.74
+     - -1.05 (-1.02)
      - at least -20
    * - lo_if_iso_db, plan a
-     - 94.17
-     - 91.49
-     - 96.36
-     - 68.51 (77.90)
+     - 81.98
+     - 82.56
+     - 82.22
+     - 69.79 (75.93)
      - at least 40 (50)
    * - lo_if_iso_db, plan b
-     - 89.22
-     - 86.74
-     - 91.28
-     - 67.73 (74.81)
+     - 83.79
+     - 84.12
+     - 83.07
+     - 68.70 (75.05)
      - at least 40 (50)
 
 4. Predictions
 ==============
 
-The tool predicts image rejection from the gain and phase error of the two paths through the filter model, and conversion gain from both rings under the sine LO (a conversion-matrix solution over twelve LO harmonics) through the filter with the RF source, the DC returns and the IF load. The table sets them beside ``signoff sim`` of the conversion bench on the schematic at tt and beside the extracted figures above.
+The tool predicts image rejection from the gain and phase error of the two paths through the filter model, and conversion gain from both rings under the sine LO through the filter. Every node of the filter now carries the wiring that the cells and the top-cell routes draw, built from the kit's extraction rules (``doc/sizing.rst``, Section 2.3). The table sets the predictions beside the extracted figures of Section 3.
 
 .. list-table::
    :header-rows: 1
@@ -94,33 +94,84 @@ The tool predicts image rejection from the gain and phase error of the two paths
 
    * - Figure
      - Plan a predicted
-     - Plan a schematic, extracted
+     - Plan a extracted
      - Plan b predicted
-     - Plan b schematic, extracted
+     - Plan b extracted
    * - irr_db at tt
-     - 45.11
-     - 45.09, 43.17
-     - 45.04
-     - 44.93, 42.47
-   * - cg_db at tt
-     - -0.32
-     - -0.48, -0.96
-     - 0.07
-     - -0.04, -0.55
+     - 45.05
+     - 43.97
+     - 45.00
+     - 43.43
    * - irr_db at ss and ff
-     - 45.43, 44.91
-     - 48.45, 47.74 (extracted)
-     - 45.10, 45.10
-     - 50.59, 46.23 (extracted)
+     - 45.15, 45.17
+     - 45.37, 47.52
+     - 45.07, 45.08
+     - 44.96, 47.33
    * - Worst of 40 samples
-     - 43.09
-     - 40.46 (extracted)
-     - 43.12
-     - 40.08 (extracted)
+     - 43.27
+     - 42.05
+     - 43.34
+     - 40.43
+   * - cg_db at tt
+     - -0.74
+     - -1.45
+     - -0.45
+     - -1.02
 
-The schematic figures at tt agree with the predictions within 0.2 dB. Extraction costs about 2 dB of image rejection at tt and gains 3 to 5 dB at ss and ff, so the wiring moves the filter's notches, which the model's fixed 5 fF allowance per node does not follow. The tool's worst of 40 samples lies 2.6 dB (plan a) and 3.0 dB (plan b) above signoff's, so the resistor width that was sized for 43 dB gives 40.1 to 40.5 dB after extraction. The spread below the nominal figure is close in both (1.9 to 2.0 dB predicted, 2.7 and 2.4 dB extracted), and most of the gap is the extracted nominal figure at tt, which lies 1.9 and 2.5 dB below the schematic. That case is kept as the listed miss ``miss:sizing:irr_mc_prediction``. The stretch row of 40 dB over 40 samples is met with 0.08 dB to spare for plan b.
+The extracted figure at tt lies 1.08 dB (plan a) and 1.57 dB (plan b) below the prediction, against 1.9 and 2.5 dB before the routes were matched, and signoff's worst of 40 lies 1.2 and 2.9 dB below the tool's, against 2.6 and 3.0 dB before. Both stay outside the 1 dB target and are listed as ``miss:sizing:irr_tt_prediction`` and ``miss:sizing:irr_mc_prediction``. Signoff's 40 samples are not the tool's 40 draws, so the two worsts are compared only as figures of the same count.
 
-5. Run time
+5. Matched phases
+=================
+
+The table gives the drawn IN route of every phase and the extracted capacitance of each filter pin's net, summed over every capacitor that touches the net and its pieces, as ``tests/test_route_match.py`` reads them from a fresh build of each plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - Plan a
+     - Plan b
+   * - IN route, each phase
+     - 146.55 um
+     - 141.13 um
+   * - OUT route, each phase
+     - 36.53 um
+     - 34.81 um
+   * - Extracted IN0, IN1, IN2, IN3
+     - 55.96, 56.23, 57.62, 58.54 fF
+     - 48.69, 47.90, 50.07, 52.05 fF
+   * - Extracted OUT0 (IFP), OUT1, OUT2 (IFN), OUT3
+     - 14.94, 16.30, 15.60, 16.58 fF
+     - 14.89, 16.34, 15.26, 16.65 fF
+
+The routes agree to the drawing grid. The extracted nets do not agree within 2 %: IN3, whose long straight run passes the block ring and the Q mixer's edge, carries 2.5 % (plan a) and 4.8 % (plan b) more than the mean of the four, and the dummy-loaded OUT1 and OUT3 carry about 1.4 fF more than IFP and IFN. This is listed as ``miss:layout:extracted_caps_alike``. Equal capacitance to ground barely moves the image rejection of a symmetric filter, so these differences cost far less than the couplings below.
+
+Three attempts were made to bring the extracted figure at tt within 1 dB of the prediction. Each was measured with ``signoff sim`` of the conversion bench at tt on plan a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - No.
+     - Change
+     - irr_db at tt, plan a
+   * - 0
+     - Top cell as before, extracted without wire resistance
+     - 43.17
+   * - 1
+     - Matched and shielded IN and OUT routes, mirrored filter, extracted without wire resistance
+     - 43.38
+   * - 2
+     - Grounded Metal4 cover over the filter's OUT wire and its resistors 4 um below the IN channel, which cut the filter's own IN-to-OUT coupling from 0.316 to 0.220 fF per phase
+     - not run alone
+   * - 3
+     - Grounded Metal5 plate over the filter's IN channel and over the IN riser under the OUT strap, which cut it to 0.131 fF; without and with wire resistance
+     - 44.15 and 43.86
+
+Metal2 over the block ring and its ground straps was tried after these and left the figure at 43.99 dB. Runs with chosen parasitics of the extracted netlist at tt on plan a show where the remaining gap lies. Removing the coupling from IN_k to OUT_k of each phase (0.13 to 0.16 fF) adds 0.56 dB, removing the resistance of the VSS wiring adds 0.38 dB, and wire resistance in all adds 0.28 dB. The direct coupling of a phase's input to its own output leaks the image round the filter even when all four phases carry the same amount, so symmetry alone does not remove it. The tool's model has no such coupling.
+
+6. Run time
 ===========
 
-The whole of ``.ci/run`` on a fresh clone, held to two cores with ``taskset -c 0,1``, took 15 min 31 s on 2026-12-21 before the filter resistor fault was added (1,644 s of processor time), and 16 min 28 s with it. Both plans and both configurations were built and signed off in each run, and pytest took 2 min 38 s and 2 min 54 s of them. The spec check of one plan took 398 to 428 s (plan a) with its 43 conversion and 43 leakage runs on the extracted netlist. One extracted conversion run (two transients) takes 6.7 to 8.7 s and one leakage run 3.5 to 4.9 s on one core, and signoff shares each run across the binding, mismatch and stretch rows.
+With wire resistance one extracted conversion run (two transients) took 30.5 s on one core with the default solver and 13.2 s with KLU, against 6.7 to 8.7 s for the extraction without resistance. In the runs of Section 3 on eight cores the spec check took 160 s (plan a) and 192 s (plan b). The CI time on two cores is given in the closing note of the issue.

@@ -90,7 +90,7 @@ The switch is the fewest 4 um fingers whose worst-corner R_eff plus half the RF 
 4. Sizes and predicted figures
 ==============================
 
-The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans/b.toml`` run on 2026-12-22, with the resistor width on the 2.5th percentile of 400 draws and the drawn wiring in every prediction. The drawn blocks are those that ``layout/downconverter.tcl`` draws at these sizes. The block estimate is the sum of the drawn devices with their keep-outs times a routing factor of 2.8, taken from the layouts drawn before the IF routes were matched, and the matched routes have made the drawn block 40 to 48 % larger than the estimate. The figures are the tool's predictions. The measured figures of the extracted cells are not in yet.
+The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans/b.toml`` run on 2026-12-22, with the resistor width on the 2.5th percentile of 400 draws and the drawn wiring in every prediction. The drawn blocks are those that ``layout/downconverter.tcl`` draws at these sizes. The block is the outline that the floorplan module finds with the generator's own placement and search of the centre gap, which ``tests/test_area.py`` holds to the drawn block within 0.2 %. The figures are the tool's predictions. The extracted figures are in ``doc/downconverter_results.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -147,11 +147,11 @@ The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans
    * - Q mixer outputs
      - straight
      - swapped
-   * - Block estimate, and the drawn block
-     - 14,997 um2, and 142.41 x 147.19 um (20,961 um2)
-     - 12,593 um2, and 128.65 x 145.08 um (18,664 um2)
+   * - Block outline
+     - 142.41 x 147.19 um (20,961 um2)
+     - 128.65 x 145.08 um (18,664 um2)
 
-With the drawn wiring the gain loss passes the rule's 2 dB at ss for both plans and at tt for plan a, by 0.01 dB. The capacitor stays on the rule's allowance (Section 2.2), and ``lagoon size`` names these corners as a miss.
+With the drawn wiring the gain loss passes the rule's 2 dB at ss for both plans and at tt for plan a, by 0.01 dB. The capacitor stays on the rule's allowance (Section 2.2), ``lagoon size`` names these corners, and the case stays listed as ``miss:sizing:gain_loss_drawn_wiring``.
 
 5. Faults
 =========
@@ -179,7 +179,7 @@ R1_1 and R1_3 give the same figure by symmetry, and the last digit of the arithm
 
 The tt case stays within 1 dB of the 30 dB limit, so a fault against the mismatch row would not be caught. It is kept as the listed miss ``miss:sizing:fault_tt``.
 
-The fault is planted by the ``[[fault]]`` entry filter_resistor_30 of ``signoff/downconverter.toml``. Its patch (``tests/faults/filter_resistor_30.patch``) makes the tool draw the named resistor at 17.06 um for plan a and 22.68 um for plan b, 30.0 % above the drawn resistance with its heads, and the build remakes the sizes, netlists and layouts. In ``signoff run`` of downconverter-a and downconverter-b on 2026-12-22 the irr row caught R1_1 at ss with 28.85 dB (plan a) and 28.58 dB (plan b) on the extracted netlists, against 28.67 and 28.62 dB predicted then with the rule's 5 fF on every node. At tt the faulted design measured 31.86 and 31.69 dB, against 31.83 and 31.79 dB predicted then.
+The fault is planted by the ``[[fault]]`` entry filter_resistor_30 of ``signoff/downconverter.toml``. Its patch (``tests/faults/filter_resistor_30.patch``) makes the tool draw the named resistor at 17.06 um for plan a and 22.68 um for plan b, 30.0 % above the drawn resistance with its heads, and the build remakes the sizes, netlists and layouts. In the last ``signoff run`` of downconverter-a and downconverter-b on 2026-12-22, on the matched top cell extracted with wire resistance, the irr row caught R1_3 (plan a) at ss with 28.66 dB and R1_1 (plan b) at ss with 28.21 dB, against 28.64 and 28.63 dB predicted with the drawn wiring. The faulted design was not run at tt in that run.
 
 6. Model limits
 ===============
