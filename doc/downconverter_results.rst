@@ -174,4 +174,4 @@ Metal2 over the block ring and its ground straps was tried after these and left 
 6. Run time
 ===========
 
-With wire resistance one extracted conversion run (two transients) took 30.5 s on one core with the default solver and 13.2 s with KLU, against 6.7 to 8.7 s for the extraction without resistance. In the runs of Section 3 on eight cores the spec check took 160 s (plan a) and 192 s (plan b). The CI time on two cores is given in the closing note of the issue.
+With wire resistance one extracted conversion run (two transients) took 30.5 s on one core with the default solver and 13.2 s with KLU, against 6.7 to 8.7 s for the extraction without resistance. In the runs of Section 3 on eight cores the spec check took 160 s (plan a) and 192 s (plan b). The whole of ``.ci/run`` on a fresh clone, held to two cores with ``taskset -c 0,1``, took 38 min 48 s on 2026-12-22 with both plans and both configurations built and signed off. The spec check of the downconverter took 494 s for plan a there, and pytest 7 min 49 s.
