@@ -37,10 +37,12 @@ def command_size(arguments):
         corners = ", ".join(f"{loss:.2f} dB at {corner}" for corner, loss in over.items())
         print(f"{frequency_plan.path}: miss, gain loss with the drawn wiring {corners}, over the {limit:g} dB "
               f"of the capacitor rule (its own allowance gives {max(predicted['gain_loss_rule_db'].values()):.2f} dB)")
-    block = description["downconverter"]["if_routes"]
+    top = description["downconverter"]
+    block = top["if_routes"]
     if not block["fits_box"]:
-        print(f"{frequency_plan.path}: miss, the top cell needs {block['width_um']:.2f} um by "
-              f"{block['height_um']:.2f} um for its IF routes, over the {floorplan.BOX_SIDE_UM:g} um box")
+        print(f"{frequency_plan.path}: miss, the top cell is drawn {block['width_um']:.2f} um by "
+              f"{block['height_um']:.2f} um ({top['block_area_um2']:.0f} um2), outside the area target's "
+              f"{floorplan.BOX_SIDE_UM:g} um by {floorplan.BOX_SIDE_UM:g} um box")
     charge_pump, loop_filter = description["charge_pump"], description["loop_filter"]
     figures = loop_filter["predicted"]
     print(f"{frequency_plan.path}: pump {charge_pump['current_a'] * 1e6:g} uA, worst mismatch of "

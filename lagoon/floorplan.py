@@ -362,8 +362,24 @@ PIN_SIDES  = {"IN0": "west", "IN1": "north", "IN2": "east", "IN3": "south",
               "OUT0": "west", "OUT1": "north", "OUT2": "east", "OUT3": "south"}
 
 
+# The tool's outline of the top cell against the built GDS
+OUTLINE_TOLERANCE  = 0.03
+
+
 class FloorplanError(Exception):
     pass
+
+
+def outline_error(estimate, drawn):
+    """Larger relative error of the estimated width and height, (w, h) in um, against the drawn ones."""
+    try:
+        sides = [float(value) for value in (*estimate, *drawn)]
+    except (TypeError, ValueError):
+        sides = []
+    if len(estimate) != 2 or len(sides) != 4 or not all(math.isfinite(side) and side > 0.0 for side in sides):
+        raise FloorplanError(f"outlines {estimate!r} and {drawn!r} must each be two positive sides in um")
+    (estimated_width, estimated_height), (drawn_width, drawn_height) = sides[:2], sides[2:]
+    return max(abs(estimated_width / drawn_width - 1.0), abs(estimated_height / drawn_height - 1.0))
 
 
 @dataclass(frozen=True)

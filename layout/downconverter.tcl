@@ -32,6 +32,7 @@ set top_half      0.82
 set mim_keep      1.6
 set pin_length    2.0
 set max_side      150.0
+set search_side   600.0
 
 # IF routes.  An IN route runs on Metal5 over a grounded Metal4 strip and
 # leaves its filter pin through a Metal3 dip under a Metal4 cover, so that
@@ -173,7 +174,9 @@ proc add_teeth {points index nx ny extra reach lead_start} {
 # Subcell views
 # ==============================================================================
 # Pin shapes of a saved .mag view as name -> {layer x0 y0 x1 y1} in microns.
-# Coordinates in a .mag count lambda times the file's magscale ratio.
+# Coordinates in a .mag count lambda times the file's magscale ratio.  The
+# scale is a single-precision number, so each coordinate is rounded to 1 nm,
+# or a large cell's pins miss its edge by a few um times 1e-6.
 proc cell_labels {cell} {
     set lambda [expr {[cif scale out] * [lindex [tech lambda] 1] / [lindex [tech lambda] 0]}]
     set unit $lambda
@@ -190,7 +193,7 @@ proc cell_labels {cell} {
         } elseif {$in_labels && [lindex $line 0] in {rlabel flabel}} {
             set box {}
             foreach value [lrange $line 2 5] {
-                lappend box [expr {$value * $unit}]
+                lappend box [expr {round($value * $unit * 1000.0) / 1000.0}]
             }
             set layer [string map {metal m} [lindex $line 1]]
             dict set labels [lindex $line end] [list $layer {*}$box]
@@ -492,8 +495,8 @@ while 1 {
         break
     }
     set gap [expr {$gap + 0.5}]
-    if {2.0 * $x1 > $max_side} {
-        puts stderr "downconverter.tcl: no centre gap fits the IF routes' teeth within $max_side um"
+    if {2.0 * $x1 > $search_side} {
+        puts stderr "downconverter.tcl: no centre gap fits the IF routes' teeth within $search_side um"
         exit 1
     }
 }
@@ -519,9 +522,10 @@ foreach {name direction} {OUT1 -1 OUT3 1} {
     dict set outs $name [concat $points [list $x [expr {$y + $direction * $rest}]]]
 }
 
+# A block outside its box is still drawn, and the miss is stated
 if {$height > $max_side || 2.0 * $x1 > $max_side} {
-    puts stderr [format "downconverter.tcl: the block is %.2f um by %.2f um, over %.0f um" [expr {2.0 * $x1}] $height $max_side]
-    exit 1
+    puts [format "downconverter: miss, the block is %.2f um by %.2f um, outside the %.0f um by %.0f um box" \
+                 [expr {2.0 * $x1}] $height $max_side $max_side]
 }
 
 # ==============================================================================

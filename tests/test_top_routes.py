@@ -138,5 +138,5 @@ def test_size_reports_a_block_outside_the_box(run_lagoon, tmp_path):
     assert result.returncode == 0, result.stderr
     routes = json.loads((tmp_path / "out" / "sizes.json").read_text())["downconverter"]["if_routes"]
     assert routes["fits_box"] is False
-    assert f"the top cell needs {routes['width_um']:.2f} um by {routes['height_um']:.2f} um" in result.stdout
-    assert "over the 150 um box" in result.stdout
+    assert f"the top cell is drawn {routes['width_um']:.2f} um by {routes['height_um']:.2f} um" in result.stdout
+    assert "outside the area target's 150 um by 150 um box" in result.stdout
