@@ -10,13 +10,23 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # Sizes
 # ==============================================================================
 read_sizes ring_mixer.tcl {switch_width switch_length switch_fingers
-                           coupling_width coupling_length coupling_count bias_width bias_length}
+                           coupling_width coupling_length coupling_count bias_width bias_length
+                           bias_segments}
+
+proc refuse {message} {
+    puts stderr "ring_mixer.tcl: $message"
+    exit 1
+}
 
 # A coupling capacitor split over several squares is sized and netlisted, but
 # this floorplan holds one square per gate, so such a plan is refused here.
 if {$sizes::coupling_count != 1} {
-    puts stderr "ring_mixer.tcl: coupling_count $sizes::coupling_count is not drawn, one cap_cmim per gate only"
-    exit 1
+    refuse "coupling_count $sizes::coupling_count is not drawn, one cap_cmim per gate only"
+}
+
+set value $sizes::bias_segments
+if {![string is double -strict $value] || $value < 1 || $value != int($value)} {
+    refuse "bias_segments must be a whole number of at least 1, not $value"
 }
 
 # Finger width is rounded to 10 nm, which stays well inside the 1% LVS tolerance.
@@ -27,6 +37,12 @@ set cap_width     $sizes::coupling_width
 set cap_length    $sizes::coupling_length
 set bias_width    $sizes::bias_width
 set bias_length   $sizes::bias_length
+
+# Bias resistors are drawn as equal segments in series, each rounded to
+# 10 nm.  Their sum stays within 5 nm a segment of the sized length, far
+# inside the 1% LVS tolerance on length.
+set segments       [expr {int($sizes::bias_segments)}]
+set segment_length [expr {round(100.0 * $bias_length / $segments) / 100.0}]
 
 # Routing widths and gaps
 set ring_width    0.8
@@ -44,6 +60,7 @@ set centre_gap    2.0
 set lo_half       1.0
 set pin_length    2.0
 set margin        1.0
+set segment_gap   1.0
 
 # ==============================================================================
 # Drawing helpers
@@ -78,9 +95,9 @@ device_cell ring_mixer_switch sg13_lv_nmos [list \
     viasrc $via_cover viadrn $via_cover \
     guard 1 conn_gates 1 doports 0]
 
-# Bias resistors stay straight, with bar 0 for CntB.h1.
+# Bias resistor segments stay straight, with bar 0 for CntB.h1.
 device_cell ring_mixer_bias rppd [list \
-    w $bias_width l $bias_length bar 0 guard 1 doports 0]
+    w $bias_width l $segment_length bar 0 guard 1 doports 0]
 
 # A guard ring would turn the coupling capacitor into a cap_rfcmim.
 device_cell ring_mixer_coupling cap_cmim [list \
@@ -111,9 +128,11 @@ set strip_width   [expr {min(max(0.2, 0.16 / (2.0 * $strip_end)), $gate_length +
 set strip_width   [expr {ceil($strip_width * 100.0) / 100.0}]
 
 set bias_half_x   [expr {$bias_width / 2.0 + 0.56 + 0.18}]
-set bias_half_y   [expr {$bias_length / 2.0 + 0.99 + 0.18}]
-set bias_terminal [expr {$bias_length / 2.0 + 0.28}]
+set bias_half_y   [expr {$segment_length / 2.0 + 0.99 + 0.18}]
+set bias_terminal [expr {$segment_length / 2.0 + 0.28}]
 set bias_pad      [expr {$bias_width / 2.0 - 0.07}]
+set segment_pitch [expr {2.0 * $bias_half_x + $segment_gap}]
+set bias_span     [expr {2.0 * $bias_half_x + ($segments - 1) * $segment_pitch}]
 
 set plate_x       [expr {$cap_width / 2.0 + 0.6}]
 set plate_y       [expr {$cap_length / 2.0 + 0.6}]
@@ -128,8 +147,10 @@ set top_plate_y   [expr {$cap_length / 2.0 - 0.2}]
 # capacitors, and the outer gate lines pass under them to the row gap.
 # The LO pin's TopMetal1 pad and the outer gate's TopMetal1 pad share the
 # row gap, which keeps them top_space clear of both gates' top plates.
+# Each bias resistor's segments stand in a row outward of its gate line,
+# the first one nearest the line.
 set switch_pitch  [expr {max(2.0 * $switch_half_x + 1.0, \
-                             2.0 * $bias_half_x + $line_width + 2.0)}]
+                             $bias_span + $line_width + 2.0)}]
 set inner_x       [expr {$centre_gap / 2.0 + $switch_half_x}]
 set outer_x       [expr {$inner_x + $switch_pitch}]
 set bias_offset   [expr {$line_width / 2.0 + 0.6 + $bias_half_x}]
@@ -154,7 +175,7 @@ set upper_cap_y   [expr {$lo_y + $row_gap / 2.0 + $plate_y}]
 set height        [expr {$upper_cap_y + $plate_y + $margin + $ring_width}]
 
 set extent        [expr {max($outer_x + $switch_half_x, \
-                             $outer_x + $bias_offset + $bias_half_x, \
+                             $outer_x + $bias_offset - $bias_half_x + $bias_span, \
                              $column_x + $plate_x)}]
 set x1            [expr {$extent + $margin + $ring_width}]
 set x0            [expr {-$x1}]
@@ -166,8 +187,7 @@ set inner_x1      [expr {$x1 - $ring_width}]
 set bridge_x0     [expr {$outer_x + $stack_half + $bridge_gap}]
 set bridge_x1     [expr {$column_x + $plate_x}]
 if {$bridge_x1 - $bridge_x0 < 2.0 * $lo_half} {
-    puts stderr "ring_mixer.tcl: the outer gate stack at $outer_x um leaves no room for the LO bridge"
-    exit 1
+    refuse "the outer gate stack at $outer_x um leaves no room for the LO bridge"
 }
 
 # Switches: name, side, centre, drain, source, capacitor row
@@ -190,15 +210,25 @@ load ring_mixer
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
+# Segment centres of each switch's bias resistor, from its gate end
+proc segment_centres {x side} {
+    set centres {}
+    for {set k 0} {$k < $::segments} {incr k} {
+        lappend centres [expr {$x + $side * ($::bias_offset + $k * $::segment_pitch)}]
+    }
+    return $centres
+}
+
 set switch_centres {}
 set bias_centres {}
 foreach {name side offset drain source row} $switches {
     set x [expr {$side * $offset}]
-    set bias_x [expr {$x + $side * $bias_offset}]
     place ring_mixer_switch $x $switch_y [expr {$side > 0 ? "h" : "0"}]
-    place ring_mixer_bias $bias_x $bias_y
+    foreach bias_x [segment_centres $x $side] {
+        place ring_mixer_bias $bias_x $bias_y
+        lappend bias_centres $bias_x
+    }
     lappend switch_centres $x
-    lappend bias_centres $bias_x
 }
 # Each coupling capacitor's bottom plate sits on the LO side, so its
 # substrate capacitance is driven by the LO source instead of loading the gate.
@@ -303,16 +333,34 @@ foreach {name side offset drain source row} $switches {
     rect m6 [expr {$tab_x - $top_half}] [expr {$stack_y - $top_half}] \
             [expr {$tab_x + $top_half}] [expr {$cap_y - $top_plate_y + 1.0}]
 
-    # Bias resistor, gate end up and VG end down on the rail
-    set bias_x   [expr {$x + $side * $bias_offset}]
+    # Bias resistor, gate end up on the first segment and VG end on the last
+    set centres  [segment_centres $x $side]
+    set bias_x   [lindex $centres 0]
     set top_y    [expr {$bias_y + $bias_terminal}]
     set bottom_y [expr {$bias_y - $bias_terminal}]
     rect m2   [expr {min($x, $bias_x) - $bias_pad}] [expr {$top_y - 0.185}] \
               [expr {max($x, $bias_x) + $bias_pad}] [expr {$top_y + 0.185}]
-    rect m2   [expr {$bias_x - 0.2}] [expr {$bottom_y - 0.2}] \
-              [expr {$bias_x + 0.2}] [expr {$bottom_y + 0.2}]
-    rect via2 [expr {$bias_x - 0.1}] [expr {$bottom_y - 0.1}] \
-              [expr {$bias_x + 0.1}] [expr {$bottom_y + 0.1}]
+
+    # Segment links, at the bottom after even segments and at the top after odd ones
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set link_y [expr {$k % 2 ? $top_y : $bottom_y}]
+        set near   [lindex $centres $k]
+        set far    [lindex $centres [expr {$k + 1}]]
+        rect m2 [expr {min($near, $far) - $bias_pad}] [expr {$link_y - 0.185}] \
+                [expr {max($near, $far) + $bias_pad}] [expr {$link_y + 0.185}]
+    }
+
+    # An even count leaves the VG end at the top, so a Metal3 riser over the
+    # last segment takes it down to the rail.
+    set last_x [lindex $centres end]
+    set vg_y   [expr {$segments % 2 ? $bottom_y : $top_y}]
+    rect m2   [expr {$last_x - 0.2}] [expr {$vg_y - 0.2}] \
+              [expr {$last_x + 0.2}] [expr {$vg_y + 0.2}]
+    rect via2 [expr {$last_x - 0.1}] [expr {$vg_y - 0.1}] \
+              [expr {$last_x + 0.1}] [expr {$vg_y + 0.1}]
+    if {$segments % 2 == 0} {
+        rect m3 [expr {$last_x - 0.2}] $bias_rail [expr {$last_x + 0.2}] [expr {$vg_y + 0.2}]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -350,6 +398,7 @@ pin VSS 8 m1 $x0    0                         $left $ring_width
 # ==============================================================================
 # Output
 # ==============================================================================
-puts [format "ring_mixer: %.2f um x %.2f um" [expr {$x1 - $x0}] $height]
+puts [format "ring_mixer: %.2f um x %.2f um, bias resistors in %d segments" \
+    [expr {$x1 - $x0}] $height $segments]
 write_output
 quit -noprompt
