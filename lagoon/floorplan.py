@@ -202,6 +202,7 @@ SWITCH_END_UM      = 0.77
 BIAS_SIDE_UM       = 0.74
 BIAS_END_UM        = 1.17
 BIAS_TERMINAL_UM   = 0.28
+SEGMENT_GAP_UM     = 1.0
 
 
 @dataclass(frozen=True)
@@ -241,8 +242,9 @@ class MixerFloorplan:
         return (self.x0 - PSD_GROWTH_UM, -PSD_GROWTH_UM, self.x1 + PSD_GROWTH_UM, self.height + PSD_GROWTH_UM)
 
 
-def mixer_floorplan(switch_width, fingers, gate_length, cap_width, cap_length, bias_width, bias_length):
-    """The outline of ring_mixer.tcl for drawn sizes in um."""
+def mixer_floorplan(switch_width, fingers, gate_length, cap_width, cap_length, bias_width, bias_length,
+                    bias_segments):
+    """The outline of ring_mixer.tcl for drawn sizes in um, each bias resistor in bias_segments."""
     finger_width = tcl_round(100.0 * switch_width / fingers) / 100.0
     pitch = gate_length + GATE_PITCH_UM
 
@@ -261,15 +263,17 @@ def mixer_floorplan(switch_width, fingers, gate_length, cap_width, cap_length, b
     core_width = (fingers - 1) * pitch + gate_length + CORE_END_UM
     switch_half_x = core_width / 2.0 + SWITCH_SIDE_UM
     switch_half_y = finger_width / 2.0 + SWITCH_END_UM
+    segment_length = snap(bias_length / bias_segments)
     bias_half_x = bias_width / 2.0 + BIAS_SIDE_UM
-    bias_half_y = bias_length / 2.0 + BIAS_END_UM
-    bias_terminal = bias_length / 2.0 + BIAS_TERMINAL_UM
+    bias_half_y = segment_length / 2.0 + BIAS_END_UM
+    bias_terminal = segment_length / 2.0 + BIAS_TERMINAL_UM
+    bias_span = 2.0 * bias_half_x + (bias_segments - 1) * (2.0 * bias_half_x + SEGMENT_GAP_UM)
     plate_x = cap_width / 2.0 + PLATE_OVERHANG_UM
     plate_y = cap_length / 2.0 + PLATE_OVERHANG_UM
     top_plate_y = cap_length / 2.0 - TOP_PLATE_INSET_UM
 
     # Columns
-    switch_pitch = max(2.0 * switch_half_x + 1.0, 2.0 * bias_half_x + LINE_WIDTH_UM + 2.0)
+    switch_pitch = max(2.0 * switch_half_x + 1.0, bias_span + LINE_WIDTH_UM + 2.0)
     inner_x = CENTRE_GAP_UM / 2.0 + switch_half_x
     outer_x = inner_x + switch_pitch
     bias_offset = LINE_WIDTH_UM / 2.0 + 0.6 + bias_half_x
@@ -292,7 +296,7 @@ def mixer_floorplan(switch_width, fingers, gate_length, cap_width, cap_length, b
     upper_cap_y = lo_y + row_gap / 2.0 + plate_y
     height = upper_cap_y + plate_y + MIXER_MARGIN_UM + MIXER_RING_UM
 
-    extent = max(outer_x + switch_half_x, outer_x + bias_offset + bias_half_x, column_x + plate_x)
+    extent = max(outer_x + switch_half_x, outer_x + bias_offset - bias_half_x + bias_span, column_x + plate_x)
     x1 = extent + MIXER_MARGIN_UM + MIXER_RING_UM
 
     rails = {"IFP": (if_far, if_far + TRACK_WIDTH_UM),
@@ -305,11 +309,11 @@ def mixer_floorplan(switch_width, fingers, gate_length, cap_width, cap_length, b
                           comb_start, rails, x1, height)
 
 
-def mixer_of(switch_sizes):
+def mixer_of(switch_sizes, bias_segments=1):
     """Floorplan of a sized switch, its coupling capacitor and its bias resistor."""
     return mixer_floorplan(switch_sizes.width_um, switch_sizes.fingers, switch_sizes.length_um,
                            switch_sizes.coupling_side_um, switch_sizes.coupling_side_um, switch.BIAS_WIDTH_UM,
-                           switch_sizes.bias_length_um)
+                           switch_sizes.bias_length_um, bias_segments)
 
 
 def mixer_described(description):
@@ -317,7 +321,7 @@ def mixer_described(description):
     sizes = description["ring_mixer"]
     return mixer_floorplan(sizes["switch_width_um"], sizes["switch_fingers"], sizes["switch_length_um"],
                            sizes["coupling_width_um"], sizes["coupling_length_um"], sizes["bias_width_um"],
-                           sizes["bias_length_um"])
+                           sizes["bias_length_um"], sizes["bias_segments"])
 
 
 # ==============================================================================

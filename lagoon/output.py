@@ -48,6 +48,7 @@ def describe(plan, design, data, passive, loop_design=None):
             "coupling_f":           mixer.coupling_f,
             "bias_width_um":        switch.BIAS_WIDTH_UM,
             "bias_length_um":       mixer.bias_length_um,
+            "bias_segments":        1,
             "bias_ohm":             mixer.bias_ohm,
             "gate_max_f":           mixer.gate_max_f,
             "gate_min_f":           mixer.gate_min_f,
@@ -238,6 +239,7 @@ def _size_rows(description):
         ("coupling_count",    mixer["coupling_count"],           ""),
         ("bias_width",        mixer["bias_width_um"],            "u"),
         ("bias_length",       mixer["bias_length_um"],           "u"),
+        ("bias_segments",     mixer["bias_segments"],            ""),
         ("filter_r1_width",   filter_sizes["resistor_width_um"], "u"),
         ("filter_r2_width",   filter_sizes["resistor_width_um"], "u"),
         *((f"filter_r{stage}_length_{phase}", filter_sizes["resistor_lengths_um"][f"R{stage}_{phase}"], "u")

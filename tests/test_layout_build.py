@@ -64,7 +64,8 @@ def assert_refused(folder, text, message):
 
 
 MIXER = {"switch_width": 20.0, "switch_length": 0.13, "switch_fingers": 5, "coupling_width": 16.0,
-         "coupling_length": 16.0, "coupling_count": 1, "bias_width": 0.5, "bias_length": 7.32}
+         "coupling_length": 16.0, "coupling_count": 1, "bias_width": 0.5, "bias_length": 7.32,
+         "bias_segments": 1}
 
 
 def sizes_text(**changes):

@@ -251,7 +251,7 @@ def test_filter_part_by_hand(former, kind, part, hand):
 # 1.8 um, IFN at 4.4 um and the source bus at 7 to 8 um.
 @pytest.fixture(scope="module")
 def former_mixer():
-    plan = floorplan.mixer_floorplan(20.0, 5, 0.13, 15.99, 15.99, 0.5, 7.32)
+    plan = floorplan.mixer_floorplan(20.0, 5, 0.13, 15.99, 15.99, 0.5, 7.32, 1)
     return plan, parasitics.mixer_wiring(plan)
 
 

@@ -19,6 +19,7 @@ SIZES = {
     "coupling_count":    1,
     "bias_width":        0.5,
     "bias_length":       3.0,
+    "bias_segments":     1,
     "filter_r1_width":   1.5,
     "filter_r2_width":   1.5,
     "filter_cap_width":  12.3,
