@@ -202,7 +202,9 @@ SWITCH_END_UM      = 0.77
 BIAS_SIDE_UM       = 0.74
 BIAS_END_UM        = 1.17
 BIAS_TERMINAL_UM   = 0.28
-SEGMENT_GAP_UM     = 1.0
+
+# pSD gap between bias segments
+SEGMENT_GAP_UM     = 0.3
 
 
 @dataclass(frozen=True)

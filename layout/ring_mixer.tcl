@@ -60,7 +60,11 @@ set centre_gap    2.0
 set lo_half       1.0
 set pin_length    2.0
 set margin        1.0
-set segment_gap   1.0
+
+# Bias segments stand 0.3 um apart, closer than the loop filter's 1.0 um, so
+# that plan a's mixer takes three of them with little growth in width.  Their
+# guard rings' diffusion stays 0.36 um apart (Act.b).
+set segment_gap   0.3
 
 # ==============================================================================
 # Drawing helpers
