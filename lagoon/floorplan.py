@@ -14,6 +14,10 @@ from . import switch
 PSD_GROWTH_UM  = 0.03
 
 
+class FloorplanError(Exception):
+    pass
+
+
 def tcl_round(value):
     """Tcl's round(), which takes halves away from zero."""
     return math.copysign(math.floor(abs(value) + 0.5), value)
@@ -189,6 +193,7 @@ TOP_SPACE_UM       = 1.64
 COLUMN_SPACE_UM    = 2.0
 CENTRE_GAP_UM      = 2.0
 LO_HALF_UM         = 1.0
+BRIDGE_GAP_UM      = 0.6
 MIXER_MARGIN_UM    = 1.0
 
 # sg13_lv_nmos with its guard ring: gate pitch past the length, core past the
@@ -298,6 +303,9 @@ def mixer_floorplan(switch_width, fingers, gate_length, cap_width, cap_length, b
     upper_cap_y = lo_y + row_gap / 2.0 + plate_y
     height = upper_cap_y + plate_y + MIXER_MARGIN_UM + MIXER_RING_UM
 
+    if column_x + plate_x - (outer_x + STACK_HALF_UM + BRIDGE_GAP_UM) < 2.0 * LO_HALF_UM:
+        raise FloorplanError(f"the outer gate stack at {outer_x:.2f} um leaves no room for the LO bridge")
+
     extent = max(outer_x + switch_half_x, outer_x + bias_offset - bias_half_x + bias_span, column_x + plate_x)
     x1 = extent + MIXER_MARGIN_UM + MIXER_RING_UM
 
@@ -370,10 +378,6 @@ PIN_SIDES  = {"IN0": "west", "IN1": "north", "IN2": "east", "IN3": "south",
 
 # The tool's outline of the top cell against the built GDS
 OUTLINE_TOLERANCE  = 0.03
-
-
-class FloorplanError(Exception):
-    pass
 
 
 def outline_error(estimate, drawn):
@@ -621,9 +625,46 @@ def cell_routes(half, boxes, mixer_width, mixer_height, rails, top):
             raise FloorplanError(f"no centre gap fits the IF routes' teeth within {SEARCH_SIDE_UM:g} um")
 
 
+# ------------------------------------------------------------------------------
+# Bias resistors folded to fit the box
+# ------------------------------------------------------------------------------
+# A block taller than its box and narrower than it folds each bias resistor
+# into series segments, which takes height out of the mixers for a little of
+# their width.
+SEGMENT_LEAST_UM   = 2.0
+
+
+def folded_top(filter_plan, switch_sizes, top):
+    """Bias segments, mixer outline and top-cell routes of a design.
+
+    The fewest segments whose block fits the box, or else the count whose
+    block has the shortest longer side, the fewer segments on a tie."""
+    best = None
+    segments = 1
+    while segments == 1 or switch_sizes.bias_length_um / segments >= SEGMENT_LEAST_UM:
+        try:
+            mixer_plan = mixer_of(switch_sizes, segments)
+            routes = route_plan(filter_plan, mixer_plan, top)
+        except FloorplanError:
+            if best is None:
+                raise
+            break
+        if routes.fits:
+            return segments, mixer_plan, routes
+        if best is None or max(routes.width_um, routes.height_um) < max(best[2].width_um, best[2].height_um):
+            best = (segments, mixer_plan, routes)
+        segments += 1
+    return best
+
+
 def top_routes(design):
     """Route lengths and centre gap of a sized design's top cell."""
-    return route_plan(filter_of(design.filter.geometry), mixer_of(design.switch), design.top)
+    return folded_top(filter_of(design.filter.geometry), design.switch, design.top)[2]
+
+
+def bias_segments(design):
+    """Segments of each bias resistor in a sized design's mixers."""
+    return folded_top(filter_of(design.filter.geometry), design.switch, design.top)[0]
 
 
 def top_described(description):

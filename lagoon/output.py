@@ -48,7 +48,7 @@ def describe(plan, design, data, passive, loop_design=None):
             "coupling_f":           mixer.coupling_f,
             "bias_width_um":        switch.BIAS_WIDTH_UM,
             "bias_length_um":       mixer.bias_length_um,
-            "bias_segments":        1,
+            "bias_segments":        floorplan.bias_segments(design),
             "bias_ohm":             mixer.bias_ohm,
             "gate_max_f":           mixer.gate_max_f,
             "gate_min_f":           mixer.gate_min_f,

@@ -104,8 +104,8 @@ def resistor_width(passive, filter_sizes, sources, draws, wiring=None):
 # ==============================================================================
 def wiring(geometry, switch_sizes, top):
     """Wiring allowance of the filter and mixer drawn at these sizes, with the top cell's routes."""
-    filter_plan, mixer_plan = floorplan.filter_of(geometry), floorplan.mixer_of(switch_sizes)
-    drawn = floorplan.route_plan(filter_plan, mixer_plan, top)
+    filter_plan = floorplan.filter_of(geometry)
+    _, mixer_plan, drawn = floorplan.folded_top(filter_plan, switch_sizes, top)
     routes = parasitics.Routes(drawn.in_length_um, drawn.out_length_um)
     return parasitics.allowance(filter_plan, mixer_plan, routes)
 

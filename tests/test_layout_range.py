@@ -16,8 +16,8 @@ from lagoon import floorplan
 CELLS = ("ring_mixer", "polyphase_filter", "downconverter")
 
 # Lowest and highest LO, each with the LO above and below the RF and the IF
-# at its own end of the range
-CORNER_PLANS = ["rf_low_edge", "lo_low_edge", "rf_high_edge", "if_600_edge"]
+# at its own end of the range, and a plan whose bias resistors fold
+CORNER_PLANS = ["rf_low_edge", "lo_low_edge", "rf_high_edge", "if_600_edge", "fold_lo_1ghz"]
 
 
 def drawn_outline(gds):
@@ -107,3 +107,51 @@ def test_outline_error_takes_the_worse_side_in_either_order():
 def test_garbled_outline_fails(estimate, drawn):
     with pytest.raises(floorplan.FloorplanError):
         floorplan.outline_error(estimate, drawn)
+
+
+def test_folded_plan_fits_its_box(run_lagoon, tmp_path):
+    result = run_lagoon("size", conftest.CASES / "plans" / "fold_lo_1ghz.toml", "--out", tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    description = json.loads((tmp_path / "out" / "sizes.json").read_text())
+    assert description["ring_mixer"]["bias_segments"] > 1
+    assert description["downconverter"]["if_routes"]["fits_box"]
+
+
+# ==============================================================================
+# Bias segments chosen for the box
+# ==============================================================================
+def pick(monkeypatch, outlines, refused=()):
+    """Segments that folded_top picks where each count gives the outline (w, h)."""
+    def mixer(switch_sizes, segments):
+        if segments in refused or segments not in outlines:
+            raise floorplan.FloorplanError("the outer gate stack leaves no room for the LO bridge")
+        return segments
+
+    def routes(filter_plan, mixer_plan, top):
+        width, height = outlines[mixer_plan]
+        return floorplan.TopRoutes(100.0, 30.0, 20.0, width, height)
+
+    monkeypatch.setattr(floorplan, "mixer_of", mixer)
+    monkeypatch.setattr(floorplan, "route_plan", routes)
+    switch_sizes = type("Switch", (), {"bias_length_um": 30.0})()
+    return floorplan.folded_top(None, switch_sizes, None)[0]
+
+
+@pytest.mark.parametrize("outlines, segments", [
+    ({1: (140.0, 149.0), 2: (130.0, 140.0)},                     1),
+    ({1: (140.0, 160.0), 2: (150.5, 148.0), 3: (149.0, 149.0)},  3),
+    ({1: (160.0, 140.0), 2: (155.0, 150.0), 3: (170.0, 140.0)},  2),
+    ({1: (170.0, 140.0), 2: (155.0, 150.0), 3: (160.0, 140.0)},  2),
+    ({1: (140.0, 160.0), 2: (160.0, 140.0)},                     1),
+])
+def test_fewest_segments_that_fit_else_the_shortest_longer_side(monkeypatch, outlines, segments):
+    assert pick(monkeypatch, outlines) == segments
+
+
+def test_refused_fold_stops_the_search(monkeypatch):
+    assert pick(monkeypatch, {1: (140.0, 160.0), 2: (140.0, 155.0), 3: (140.0, 140.0)}, refused={3}) == 2
+
+
+def test_refused_single_segment_fails(monkeypatch):
+    with pytest.raises(floorplan.FloorplanError, match="LO bridge"):
+        pick(monkeypatch, {1: (140.0, 160.0)}, refused={1})
