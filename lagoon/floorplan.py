@@ -209,7 +209,7 @@ BIAS_END_UM        = 1.17
 BIAS_TERMINAL_UM   = 0.28
 
 # pSD gap between bias segments
-SEGMENT_GAP_UM     = 0.3
+SEGMENT_GAP_UM     = -0.36
 
 
 @dataclass(frozen=True)

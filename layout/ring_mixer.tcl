@@ -61,10 +61,10 @@ set lo_half       1.0
 set pin_length    2.0
 set margin        1.0
 
-# Bias segments stand 0.3 um apart, closer than the loop filter's 1.0 um, so
-# that plan a's mixer takes three of them with little growth in width.  Their
-# guard rings' diffusion stays 0.36 um apart (Act.b).
-set segment_gap   0.3
+# Neighbouring bias segments share one guard ring line, so that a fold adds
+# little width.  Their cells are alike, so the shared ring's contacts land on
+# one another.
+set segment_gap   -0.36
 
 # ==============================================================================
 # Drawing helpers
