@@ -9,6 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 export PDK_ROOT PDK
 
+PLAN_FILE      := $(firstword $(wildcard plans/$(PLAN).toml tests/cases/plans/$(PLAN).toml) plans/$(PLAN).toml)
 BUILD          := build/$(PLAN)
 SIZES          := $(BUILD)/sizes.tcl
 CELLS          := ring_mixer polyphase_filter downconverter charge_pump loop_filter
@@ -19,8 +20,17 @@ LAYOUTS        := $(CELLS:%=$(BUILD)/gds/%.gds)
 CONFIGS        := downconverter pll
 REDUCED        := charge_pump loop_filter
 MAGICRC        := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+EXTRACT_LOCK   := build/extract.lock
+SWEEP_PLANS    ?= $(sort $(basename $(notdir $(wildcard tests/cases/plans/sweep_*.toml))))
+SWEEP          := build/sweep
+SWEEP_FILES_downconverter := $(addprefix $(BUILD)/,netlist/ring_mixer.spice netlist/polyphase_filter.spice \
+                             netlist/downconverter.spice bench/conversion.sp bench/leakage.sp \
+                             gds/ring_mixer.gds gds/polyphase_filter.gds gds/downconverter.gds)
+SWEEP_FILES_pll           := $(addprefix $(BUILD)/,netlist/charge_pump.spice netlist/loop_filter.spice \
+                             bench/current_match.sp bench/lock.sp extracted/charge_pump.spice \
+                             extracted/loop_filter.spice)
 
-.PHONY: all install size netlist layout extract study signoff test clean
+.PHONY: all install size netlist layout extract study signoff sweep sweep-plan test clean
 
 # ==============================================================================
 # Default: install, build plan a, sign off
@@ -35,7 +45,7 @@ install:
 # ==============================================================================
 size: $(SIZES)
 
-$(SIZES): plans/$(PLAN).toml $(wildcard lagoon/*.py) lagoon/data/sg13g2.json
+$(SIZES): $(PLAN_FILE) $(wildcard lagoon/*.py) lagoon/data/sg13g2.json
 	$(PYTHON) -m lagoon size $< --out $(BUILD)
 
 # ==============================================================================
@@ -85,19 +95,20 @@ extract: $(REDUCED:%=$(BUILD)/extracted/%.spice)
 
 # signoff extract refuses a configuration whose cells name their own extracted
 # netlists, so it reads a copy without them. It writes one folder for every
-# plan, so each cell is reduced into the plan's folder straight after.
+# plan, so each cell is reduced into the plan's folder straight after, and
+# both steps hold one lock so that plans built side by side take turns.
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice signoff/pll.toml lagoon/reduce.py
 	@mkdir -p $(dir $@)
 	sed -e '/^extracted /d' -e '0,/^name /s/^name .*/name = "extract-$$plan"/' signoff/pll.toml > $(BUILD)/extract.toml
-	signoff extract $(BUILD)/extract.toml -D plan=$(PLAN) $*
-	$(PYTHON) -m lagoon.reduce build/extracted/$*.spice $@
+	flock $(EXTRACT_LOCK) sh -c 'signoff extract $(BUILD)/extract.toml -D plan=$(PLAN) $* && \
+	    $(PYTHON) -m lagoon.reduce build/extracted/$*.spice $@'
 
 # ==============================================================================
 # Filter R and C study
 # ==============================================================================
 study: $(BUILD)/study/rc_study.csv
 
-$(BUILD)/study/rc_study.csv: plans/$(PLAN).toml $(wildcard lagoon/*.py) lagoon/data/sg13g2.json
+$(BUILD)/study/rc_study.csv: $(PLAN_FILE) $(wildcard lagoon/*.py) lagoon/data/sg13g2.json
 	$(PYTHON) -m lagoon study rc --plan $< --out $(BUILD)/study
 
 # ==============================================================================
@@ -107,6 +118,38 @@ signoff: netlist layout extract
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml -D plan=$(PLAN) || status=1; \
 	done; exit $$status
+
+# ==============================================================================
+# Sweep of the frequency plans in tests/cases/plans/sweep_*.toml
+# ==============================================================================
+# Not run by .ci/run: a full sweep takes about 17 minutes a plan on two cores.
+# Each plan goes on past a failed step, which leaves its mark in build/sweep/,
+# and the table shows the misses. Run several plans side by side with
+# make sweep-plan PLAN=NAME, then make sweep-table.
+sweep:
+	@for plan in $(SWEEP_PLANS); do $(MAKE) --no-print-directory sweep-plan PLAN=$$plan; done
+	@$(MAKE) --no-print-directory sweep-table SWEEP_PLANS="$(SWEEP_PLANS)"
+
+sweep-plan:
+	@mkdir -p $(SWEEP)
+	@rm -rf $(BUILD) $(SWEEP)/$(PLAN).*
+	@if $(PYTHON) -m lagoon size $(PLAN_FILE) --out $(BUILD) > $(SWEEP)/$(PLAN).size.log 2> $(SWEEP)/$(PLAN).size; then \
+	    rm -f $(SWEEP)/$(PLAN).size; \
+	else \
+	    echo "sweep: $(PLAN) does not size"; exit 0; \
+	fi; \
+	$(foreach config,$(CONFIGS),\
+	if $(MAKE) --no-print-directory PLAN=$(PLAN) $(SWEEP_FILES_$(config)) > $(SWEEP)/$(PLAN).$(config).build.log 2>&1; then \
+	    signoff run signoff/$(config).toml -D plan=$(PLAN) > $(SWEEP)/$(PLAN).$(config).log 2>&1; \
+	    tail -n 1 $(SWEEP)/$(PLAN).$(config).log > $(SWEEP)/$(PLAN).$(config); \
+	    echo "sweep: $(PLAN) $(config) $$(cat $(SWEEP)/$(PLAN).$(config))"; \
+	else \
+	    grep -v '^make.*\*\*\*' $(SWEEP)/$(PLAN).$(config).build.log | tail -n 1 > $(SWEEP)/$(PLAN).$(config).build; \
+	    echo "sweep: $(PLAN) $(config) does not build"; \
+	fi;)
+
+sweep-table:
+	$(PYTHON) scripts/sweep_table.py --out doc/sweep.rst $(SWEEP_PLANS)
 
 # ==============================================================================
 # Tests
