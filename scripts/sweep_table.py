@@ -224,6 +224,9 @@ def plan_row(root, name, limits):
             notes.append(f"The {config} files of plan {name} do not build, and the last message is: {build_failure}")
             continue
         verdict, figures = report_figures(root, name, config)
+        last_line = mark(root, name, config)
+        if last_line is not None and last_line.split()[:2] != ["SIGNOFF", verdict]:
+            raise TableError(f"build/sweep/{name}.{config} reads {last_line!r}, but the report's verdict is {verdict}")
         row[config] = verdict
         for label, figure_config, spec_row, _, form in FIGURES:
             if figure_config != config:

@@ -205,6 +205,18 @@ def test_missing_top_cell_gds_fails(project):
     assert_fails(result, text, "downconverter.gds: missing")
 
 
+def test_last_line_of_another_run_fails(project):
+    (project / "build" / "sweep" / f"{PLAN}.pll").write_text("SIGNOFF FAIL pll-sweep_case: spec\n")
+    result, text = run_table(project, PLAN)
+    assert_fails(result, text, "but the report's verdict is OPEN")
+
+
+def test_last_line_of_this_run_is_read(project):
+    (project / "build" / "sweep" / f"{PLAN}.pll").write_text("SIGNOFF OPEN pll-sweep_case (not signed off)\n")
+    result, text = run_table(project, PLAN)
+    assert result.returncode == 0, result.stderr
+
+
 def test_plan_with_no_sweep_output_fails(project):
     result, text = run_table(project, "sweep_if50")
     assert_fails(result, text, "sweep_if50/sizes.json: missing")
