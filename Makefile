@@ -30,7 +30,7 @@ SWEEP_FILES_pll           := $(addprefix $(BUILD)/,netlist/charge_pump.spice net
                              bench/current_match.sp bench/lock.sp extracted/charge_pump.spice \
                              extracted/loop_filter.spice)
 
-.PHONY: all install size netlist layout extract study signoff sweep sweep-plan test clean
+.PHONY: all install size netlist layout extract study signoff sweep sweep-plan sweep-table test clean
 
 # ==============================================================================
 # Default: install, build plan a, sign off
@@ -122,14 +122,16 @@ signoff: netlist layout extract
 # ==============================================================================
 # Sweep of the frequency plans in tests/cases/plans/sweep_*.toml
 # ==============================================================================
-# Not run by .ci/run: a full sweep takes about 17 minutes a plan on two cores.
-# Each plan goes on past a failed step, which leaves its mark in build/sweep/,
-# and the table shows the misses. Run several plans side by side with
-# make sweep-plan PLAN=NAME, then make sweep-table.
+# .ci/run does not call the sweep, which takes about a quarter of an hour a
+# plan on two cores. A plan goes on past a failed step, which leaves its mark
+# in build/sweep/, and the table shows the misses. Several plans can run side
+# by side with make sweep-plan PLAN=NAME, and make sweep-table follows them.
 sweep:
 	@for plan in $(SWEEP_PLANS); do $(MAKE) --no-print-directory sweep-plan PLAN=$$plan; done
 	@$(MAKE) --no-print-directory sweep-table SWEEP_PLANS="$(SWEEP_PLANS)"
 
+# The plan's build folder is emptied first, so that the table never reads a
+# stale sizes.json or layout of an earlier run.
 sweep-plan:
 	@mkdir -p $(SWEEP)
 	@rm -rf $(BUILD) $(SWEEP)/$(PLAN).*
