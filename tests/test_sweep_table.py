@@ -116,11 +116,23 @@ def test_figure_past_its_limit_is_a_miss(project, config, row, value, cell):
     assert sum("miss" in entry for entry in cells) == 1
 
 
-def test_top_cell_past_the_box_is_a_miss(project):
-    write_gds(project / "build" / PLAN / "gds" / "downconverter.gds", 150.0, 174.1)
+@pytest.mark.parametrize("width_um, height_um", [(150.0, 174.1), (174.1, 150.0)])
+def test_top_cell_past_the_box_is_a_miss(project, width_um, height_um):
+    write_gds(project / "build" / PLAN / "gds" / "downconverter.gds", width_um, height_um)
     result, text = run_table(project, PLAN)
     assert result.returncode == 0, result.stderr
-    assert table_row(text, PLAN)[9:11] == ["150.0 x 174.1 miss", "142.4 x 145.9"]
+    assert table_row(text, PLAN)[9:11] == [f"{width_um:.1f} x {height_um:.1f} miss", "142.4 x 145.9"]
+
+
+@pytest.mark.parametrize("width_um, height_um", [(213.75, 149.0), (149.0, 213.75)])
+def test_estimate_past_the_box_is_a_miss(project, width_um, height_um):
+    path = project / "build" / PLAN / "sizes.json"
+    sizes = json.loads(path.read_text())
+    sizes["downconverter"]["if_routes"].update(width_um=width_um, height_um=height_um, fits_box=False)
+    path.write_text(json.dumps(sizes))
+    result, text = run_table(project, PLAN)
+    assert result.returncode == 0, result.stderr
+    assert table_row(text, PLAN)[10] == f"{width_um:.1f} x {height_um:.1f} miss"
 
 
 def test_partial_run_says_so(project):
