@@ -101,7 +101,7 @@ def number(value, keys, path):
 
 
 def mark(root, name, suffix):
-    """First line of a sweep mark file, or None where the step did not fail."""
+    """Last line of a sweep mark file, or None where the step did not fail."""
     path = root / "build" / "sweep" / f"{name}.{suffix}"
     if not path.is_file():
         return None
@@ -117,9 +117,12 @@ def plan_summary(root, name, sized):
         keys = ("rf_hz", "lo_hz", "if_hz", "reference_hz", "division")
         summary = {key: number(lookup(sizes, ("plan", key), path), ("plan", key), path) for key in keys}
         summary["lo_side"] = lookup(sizes, ("plan", "lo_side"), path)
-        routes = lookup(sizes, ("downconverter", "if_routes"), path)
-        summary["estimate_um"] = tuple(number(lookup(routes, (key,), path), ("downconverter", "if_routes", key), path)
-                                       for key in ("width_um", "height_um"))
+        if summary["lo_side"] not in ("low", "high"):
+            raise TableError(f"{path}: plan.lo_side is {summary['lo_side']!r}, not low or high")
+        if lookup(sizes, ("plan", "name"), path) != name:
+            raise TableError(f"{path}: plan.name is {sizes['plan']['name']!r}, not {name}")
+        keys = [("downconverter", "if_routes", key) for key in ("width_um", "height_um")]
+        summary["estimate_um"] = tuple(number(lookup(sizes, key, path), key, path) for key in keys)
         return summary
     try:
         frequency_plan = frequency_plans.load(plan_file(root, name))

@@ -229,6 +229,24 @@ def test_last_line_of_this_run_is_read(project):
     assert result.returncode == 0, result.stderr
 
 
+def test_sizes_of_another_plan_fail(project):
+    path = project / "build" / PLAN / "sizes.json"
+    sizes = json.loads(path.read_text())
+    sizes["plan"]["name"] = "sweep_if50"
+    path.write_text(json.dumps(sizes))
+    result, text = run_table(project, PLAN)
+    assert_fails(result, text, "plan.name is 'sweep_if50'")
+
+
+def test_sizes_without_estimate_fail(project):
+    path = project / "build" / PLAN / "sizes.json"
+    sizes = json.loads(path.read_text())
+    del sizes["downconverter"]["if_routes"]["height_um"]
+    path.write_text(json.dumps(sizes))
+    result, text = run_table(project, PLAN)
+    assert_fails(result, text, "no downconverter.if_routes.height_um")
+
+
 def test_plan_with_no_sweep_output_fails(project):
     result, text = run_table(project, "sweep_if50")
     assert_fails(result, text, "sweep_if50/sizes.json: missing")
