@@ -153,6 +153,15 @@ The figures below come from ``lagoon size plans/a.toml`` and ``lagoon size plans
 
 With the drawn wiring the gain loss passes the rule's 2 dB at ss for both plans and at tt for plan a, by 0.01 dB. The capacitor stays on the rule's allowance (Section 2.2), ``lagoon size`` names these corners, and the case stays listed as ``miss:sizing:gain_loss_drawn_wiring``.
 
+4.1 Block outline over the plan range
+-------------------------------------
+
+The top cell is drawn for every plan that sizes. The two mixers sit side by side above the filter, and the centre gap between them widens until the four IN routes reach one length with their teeth. Where the block would stand taller than the 150 um box while it still has width to spare, the tool folds each bias resistor into equal rppd segments in series. The segments stand side by side in the bias row, share their guard ring lines and take the mixer's height down by most of the resistor's length. The tool takes the fewest segments whose block fits the box, or else the count whose block has the shortest longer side, and writes it as ``bias_segments``. The schematic keeps one resistor of the sized length, which LVS compares with the sum of the segments. Each extra segment adds one pair of heads, 140 ohm at tt for the 0.5 um bias width, which lowers the bias corner by a few per cent and is left out of the predictions.
+
+A plan whose block still does not fit is drawn larger. ``lagoon size`` and the generator both print the drawn outline and the area target that it misses, and ``sizes.json`` holds the outline, the area and ``fits_box``. The floorplan module repeats the generator's placement, so its outline is the drawn one. ``tests/test_layout_range.py`` builds the top cell of plans at the corners of the range and of one folded plan, and holds each estimate to its GDS within 3 %. The outlines, verdicts and figures of the plans of ``tests/cases/plans/sweep_*.toml`` are in ``doc/sweep.rst``, written by ``make sweep``.
+
+The fold serves the plans with a long bias resistor, at an LO below about 2.5 GHz. Low IFs (50 to 100 MHz) need a filter of up to 136 um on a side, and IFs of 400 MHz and above need mixers wider than the box allows beside a 46 to 53 um centre gap, so those blocks are drawn larger and listed.
+
 5. Faults
 =========
 
