@@ -48,7 +48,8 @@ def command_size(arguments):
     print(f"{frequency_plan.path}: pump {charge_pump['current_a'] * 1e6:g} uA, worst mismatch of "
           f"{charge_pump['predicted']['mismatch_samples']} {charge_pump['predicted']['mismatch_worst_of_samples_pct']:.2f} %, "
           f"R {loop_filter['r_ohm'] / 1e3:.2f} kohm, C1 {loop_filter['c1_f'] * 1e12:.2f} pF, "
-          f"C2 {loop_filter['c2_f'] * 1e12:.3f} pF, least margin {figures['least_margin_deg']:.1f} degrees, "
+          f"C2 {loop_filter['c2_f'] * 1e12:.3f} pF, least margin {figures['least_margin_deg']:.1f} degrees "
+          f"over tt, ss and ff, "
           f"lock {figures['lock_time_us']['low']:.2f} and {figures['lock_time_us']['high']:.2f} us")
 
 

@@ -38,6 +38,7 @@ CROSSOVER_TOLERANCE  = 1e-13
 LOCK_TRIALS          = 40
 
 GAINS      = {"low": KVCO_LOW_HZ_PER_V, "design": KVCO_DESIGN_HZ_PER_V, "high": KVCO_HIGH_HZ_PER_V}
+NOMINAL    = ((1.0, 1.0, 1.0),)
 LOCK_GAINS = ("low", "high")
 
 
@@ -188,6 +189,7 @@ class LoopSizes:
     settled_vctrl_v: dict
     settled_error_pct: dict
     candidates_tried: int
+    corner_margins: dict = None
 
     @property
     def capacitance_f(self):
@@ -212,6 +214,16 @@ def _grid(reference_hz, crossovers_hz, ratios):
     if not (numpy.all(crossovers > 0.0) and numpy.all(ratios > 0.0)):
         raise LoopError("crossovers and b must be positive")
     return crossovers, ratios
+
+
+def _corner_factors(corners):
+    factors = [tuple(float(value) for value in entry) for entry in corners]
+    if (1.0, 1.0, 1.0) not in factors:
+        raise LoopError("the corners must hold tt, whose factors are 1, 1 and 1")
+    for entry in factors:
+        if len(entry) != 3 or not all(0.0 < value < math.inf for value in entry):
+            raise LoopError(f"corner factors {entry!r} are not three positive numbers")
+    return factors
 
 
 def _span(values, scale, unit):
@@ -240,9 +252,35 @@ def _lock(r_ohm, c1_f, c2_f, gain, division, reference_hz, lo_hz, vdd_v, up_a, d
             float(run.settled_vctrl_v))
 
 
+def corner_margins(corner_values, division, reference_hz):
+    """Least margin over 1 to 6 GHz/V and its gain at each corner, from its (Icp, R, C1, C2)."""
+    if not corner_values:
+        raise LoopError("no corner values to take the margins at")
+    gains = numpy.geomspace(KVCO_LOW_HZ_PER_V, KVCO_HIGH_HZ_PER_V, GAIN_POINTS)
+    table = {}
+    for name, (icp_a, r_ohm, c1_f, c2_f) in corner_values.items():
+        crossing, margin, _ = margins(icp_a, r_ohm, c1_f, c2_f, gains, division, reference_hz)
+        gain, least = least_margin(gains, margin)
+        table[name] = {"icp_a": float(icp_a), "r_ohm": float(r_ohm), "c1_f": float(c1_f), "c2_f": float(c2_f),
+                       "least_margin_deg": least, "least_margin_gain_hz_per_v": gain,
+                       "margin_low_deg": float(margin[0]), "margin_high_deg": float(margin[-1]),
+                       "crossover_high_hz": float(crossing[-1])}
+    return table
+
+
+def least_corner(table):
+    """Corner name and entry of the least margin; the first of equal ones."""
+    if not table:
+        raise LoopError("no corner margins to pick the least from")
+    name = min(table, key=lambda key: table[key]["least_margin_deg"])
+    return name, table[name]
+
+
 def figures(r_ohm, c1_f, c2_f, crossover_hz, ratio, icp_a, up_a, down_a, division, reference_hz, lo_hz, vdd_v,
-            locks=None):
-    """Margins over the gains and the predicted lock of one filter."""
+            locks=None, corner_values=None):
+    """Margins over the gains and the predicted lock of one filter.
+
+    With corner_values, the least margin is the least over those corners too."""
     if locks is None:
         locks = {name: _lock(r_ohm, c1_f, c2_f, GAINS[name], division, reference_hz, lo_hz, vdd_v, up_a, down_a)
                  for name in LOCK_GAINS}
@@ -251,7 +289,7 @@ def figures(r_ohm, c1_f, c2_f, crossover_hz, ratio, icp_a, up_a, down_a, divisio
     named = {name: [float(value) for value in margins(icp_a, *chosen, gain, division, reference_hz)]
              for name, gain in GAINS.items()}
     least_gain, least = least_margin(gains, margins(icp_a, *chosen, gains, division, reference_hz)[1])
-    return LoopSizes(
+    sizes = LoopSizes(
         *chosen, float(crossover_hz), float(ratio), icp_a, up_a, down_a, division, reference_hz,
         lo_hz, vdd_v,
         gain_hz_per_v=dict(GAINS),
@@ -264,6 +302,14 @@ def figures(r_ohm, c1_f, c2_f, crossover_hz, ratio, icp_a, up_a, down_a, divisio
         settled_error_pct={name: locks[name][1] for name in LOCK_GAINS},
         settled_vctrl_v={name: locks[name][2] for name in LOCK_GAINS},
         candidates_tried=0)
+    if corner_values:
+        table = corner_margins(corner_values, division, reference_hz)
+        _, worst = least_corner(table)
+        sizes.corner_margins = table
+        if worst["least_margin_deg"] < sizes.least_margin_deg:
+            sizes.least_margin_deg = worst["least_margin_deg"]
+            sizes.least_margin_gain_hz_per_v = worst["least_margin_gain_hz_per_v"]
+    return sizes
 
 
 def holds(sizes, margin_min_deg=MARGIN_MIN_DEG):
@@ -279,8 +325,11 @@ def holds(sizes, margin_min_deg=MARGIN_MIN_DEG):
 
 
 def size_loop(icp_a, division, reference_hz, lo_hz, vdd_v, up_a=None, down_a=None,
-              crossovers_hz=None, ratios=None, margin_min_deg=MARGIN_MIN_DEG):
-    """Least C1 + C2 whose margin, crossover and predicted lock meet their targets at 1 to 6 GHz/V."""
+              crossovers_hz=None, ratios=None, margin_min_deg=MARGIN_MIN_DEG, corners=NOMINAL):
+    """Least C1 + C2 whose margin, crossover and predicted lock meet their targets at 1 to 6 GHz/V.
+
+    corners holds the pump current, R and C of each corner over their tt values,
+    and the margin must hold at every one of them."""
     up_a = icp_a if up_a is None else up_a
     down_a = icp_a if down_a is None else down_a
     icp_a, up_a, down_a, division, reference_hz, lo_hz, vdd_v = (
@@ -299,14 +348,21 @@ def size_loop(icp_a, division, reference_hz, lo_hz, vdd_v, up_a=None, down_a=Non
     # one curve shifted in frequency. The crossover over the design crossover and
     # the margin without delay depend on b and the gain alone, and only the
     # sampling delay is worked out over the whole grid.
+    # The corner factors scale R and C alike in every candidate, so each corner
+    # keeps that property.
+    factors = _corner_factors(corners)
     gains = numpy.geomspace(KVCO_LOW_HZ_PER_V, KVCO_HIGH_HZ_PER_V, GAIN_POINTS)
     r, c1, c2 = place(icp_a, crossovers[0], ratios, KVCO_DESIGN_HZ_PER_V, division)
-    crossing, _, continuous = margins(icp_a, r[:, None], c1[:, None], c2[:, None], gains[None, :], division,
-                                      reference_hz)
-    crossing = crossovers[:, None, None] * (crossing / crossovers[0])[None, :, :]
-    margin = continuous[None, :, :] - sampling_delay_deg(crossing, reference_hz)
+    margin = None
+    for icp_factor, r_factor, c_factor in factors:
+        crossing, _, continuous = margins(icp_a * icp_factor, r_factor * r[:, None], c_factor * c1[:, None],
+                                          c_factor * c2[:, None], gains[None, :], division, reference_hz)
+        crossing = crossovers[:, None, None] * (crossing / crossovers[0])[None, :, :]
+        here = continuous[None, :, :] - sampling_delay_deg(crossing, reference_hz)
+        margin = here if margin is None else numpy.minimum(margin, here)
+        if (icp_factor, r_factor, c_factor) == (1.0, 1.0, 1.0):
+            holds_crossover = crossing[:, :, -1] <= CROSSOVER_OF_REF * reference_hz
     holds_margin = numpy.all(margin >= margin_min_deg, axis=2)
-    holds_crossover = crossing[:, :, -1] <= CROSSOVER_OF_REF * reference_hz
     if not numpy.any(holds_margin & holds_crossover):
         if not numpy.any(holds_margin):
             raise LoopError(f"{searched} keeps {margin_min_deg:g} degrees of margin with the sampling delay at "

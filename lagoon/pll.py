@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 
 from . import devices, loop, pump
-from .corners import BY_NAME
+from .corners import BY_NAME, CORNERS
 
 # ==============================================================================
 # Design rules and conditions
@@ -19,6 +19,12 @@ DRAWING_GUARD_DEG  = 0.2
 FILTER_R_WIDTH_UM  = 0.5
 CAP_SIDE_MAX_UM    = 30.0
 CAP_KEEPOUT_UM     = 1.2
+
+# The corner factors of the loop search come from a long resistor and a large
+# capacitor, where heads and edges weigh least; the drawn filter is then
+# checked at its own values.
+FACTOR_LENGTH_UM   = 100.0
+FACTOR_SIDE_UM     = 20.0
 
 
 class PllError(Exception):
@@ -76,11 +82,35 @@ def filter_geometry(passive, sizes):
                           c1_side, c1_count, c1, c2_side, c2_count, c2)
 
 
-def figures(placed, geometry):
+def corner_values(stack_data, passive, pump_sizes, geometry):
+    """Pump current at mid-window, R, C1 and C2 of the drawn filter at each corner."""
+    values = {}
+    for corner in CORNERS:
+        up, down = pump.currents(stack_data, pump_sizes.sources, corner.name, corner.vdd / 2.0)
+        icp = pump_sizes.current_a * (float(up) + float(down)) / 2.0
+        values[corner.name] = (
+            icp,
+            passive.rppd_resistance(geometry.r_width_um, geometry.r_length_um, corner.name),
+            geometry.c1_count * passive.cmim_capacitance(geometry.c1_side_um, geometry.c1_side_um, corner.name),
+            geometry.c2_count * passive.cmim_capacitance(geometry.c2_side_um, geometry.c2_side_um, corner.name))
+    return values
+
+
+def corner_factors(stack_data, passive, pump_sizes):
+    """Pump current, R and C of each corner over tt, on a long resistor and a large square."""
+    geometry = FilterGeometry(FILTER_R_WIDTH_UM, FACTOR_LENGTH_UM, 0.0, FACTOR_SIDE_UM, 1, 0.0,
+                              FACTOR_SIDE_UM, 1, 0.0)
+    values = corner_values(stack_data, passive, pump_sizes, geometry)
+    nominal = values["tt"]
+    return tuple(tuple(value / reference for value, reference in zip(
+        (icp, r, c1), (nominal[0], nominal[1], nominal[2]))) for icp, r, c1, _ in values.values())
+
+
+def figures(placed, geometry, values=None):
     """Margins and predicted lock of the filter as drawn, with the placed loop's currents and plan."""
     return loop.figures(geometry.r_ohm, geometry.c1_f, geometry.c2_f, placed.crossover_hz,
                         geometry.c1_f / geometry.c2_f, placed.icp_a, placed.up_a, placed.down_a, placed.division,
-                        placed.reference_hz, placed.lo_hz, placed.vdd_v)
+                        placed.reference_hz, placed.lo_hz, placed.vdd_v, corner_values=values)
 
 
 def size(stack_data, passive, plan):
@@ -93,9 +123,10 @@ def size(stack_data, passive, plan):
             up, down = pump.currents(stack_data, pump_sizes.sources, "tt", vdd / 2.0)
             loop_sizes = loop.size_loop(current, int(plan.division), float(plan.reference_hz), float(plan.lo_hz),
                                         vdd, up_a=float(up) * current, down_a=float(down) * current,
-                                        margin_min_deg=loop.MARGIN_MIN_DEG + DRAWING_GUARD_DEG)
+                                        margin_min_deg=loop.MARGIN_MIN_DEG + DRAWING_GUARD_DEG,
+                                        corners=corner_factors(stack_data, passive, pump_sizes))
             geometry = filter_geometry(passive, loop_sizes)
-            drawn = figures(loop_sizes, geometry)
+            drawn = figures(loop_sizes, geometry, corner_values(stack_data, passive, pump_sizes, geometry))
             missed = loop.holds(drawn)
             if missed:
                 raise PllError(f"the drawn loop filter misses {missed}")

@@ -259,3 +259,86 @@ def test_bad_sizing_input_fails(arguments):
 def test_bad_grid_fails(grid):
     with pytest.raises(loop.LoopError):
         loop.size_loop(ICP_A, DIVISION, REFERENCE_HZ, 2.5e9, 1.2, **grid)
+
+
+# ==============================================================================
+# Margin at every corner
+# ==============================================================================
+def margin_by_hand(icp_a, r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz):
+    """Crossover of |L| = 1 on the written-out filter, then the phase and the sampling delay at it."""
+    from scipy.optimize import brentq
+    series = r_ohm * c1_f * c2_f / (c1_f + c2_f)
+
+    def magnitude(frequency):
+        omega = 2.0 * math.pi * frequency
+        z = math.hypot(1.0, omega * r_ohm * c1_f) / (omega * (c1_f + c2_f) * math.hypot(1.0, omega * series))
+        return icp_a * z * kvco_hz_per_v / (division * omega)
+
+    crossover = brentq(lambda frequency: math.log(magnitude(frequency)), 1e3, 1e9, xtol=1e-6)
+    omega = 2.0 * math.pi * crossover
+    phase = math.degrees(math.atan(omega * r_ohm * c1_f) - math.atan(omega * series))
+    return crossover, phase - 180.0 * crossover / reference_hz
+
+
+@pytest.fixture(scope="module")
+def plan_a_loop():
+    from lagoon import devices, pll, pump
+    return pll.size(pump.load_stack_data(), devices.load_passive_data(), plan.load(ROOT / "plans" / "a.toml"))
+
+
+def test_margin_at_ss_by_hand(plan_a_loop):
+    table = plan_a_loop.drawn.corner_margins
+    entry = table["ss"]
+    crossover, margin = margin_by_hand(entry["icp_a"], entry["r_ohm"], entry["c1_f"], entry["c2_f"], 6e9,
+                                       int(plan_a_loop.plan.division), float(plan_a_loop.plan.reference_hz))
+    print(f"ss at 6 GHz/V: crossover {crossover / 1e6:.4f} MHz, margin by hand {margin:.3f} degrees, "
+          f"tool {entry['margin_high_deg']:.3f} degrees")
+    assert entry["crossover_high_hz"] == pytest.approx(crossover, rel=1e-6)
+    assert entry["margin_high_deg"] == pytest.approx(margin, abs=0.01)
+
+
+def test_margin_holds_at_every_corner(plan_a_loop):
+    table = plan_a_loop.drawn.corner_margins
+    assert sorted(table) == ["ff", "ss", "tt"]
+    for name, entry in table.items():
+        assert entry["least_margin_deg"] >= loop.MARGIN_MIN_DEG, name
+    assert plan_a_loop.drawn.least_margin_deg == min(entry["least_margin_deg"] for entry in table.values())
+    assert table["ss"]["r_ohm"] > table["tt"]["r_ohm"] > table["ff"]["r_ohm"]
+
+
+@pytest.mark.parametrize("margins, expected", [
+    ({"tt": 50.0, "ss": 44.0, "ff": 55.0}, "ss"),
+    ({"tt": 50.0, "ss": 55.0, "ff": 44.0}, "ff"),
+    ({"tt": 44.0, "ss": 44.0, "ff": 55.0}, "tt"),
+])
+def test_least_corner_in_both_orders(margins, expected):
+    table = {name: {"least_margin_deg": value} for name, value in margins.items()}
+    assert loop.least_corner(table)[0] == expected
+
+
+def test_least_corner_of_nothing_fails():
+    with pytest.raises(loop.LoopError):
+        loop.least_corner({})
+    with pytest.raises(loop.LoopError):
+        loop.corner_margins({}, 50, 50e6)
+
+
+@pytest.mark.parametrize("corners", [
+    ((1.1, 1.1, 1.1),),
+    ((1.0, 1.0, 1.0), (1.0, -1.0, 1.0)),
+    ((1.0, 1.0, 1.0), (1.0, float("nan"), 1.0)),
+    ((1.0, 1.0, 1.0), (1.0, 1.0)),
+])
+def test_bad_corner_factors_fail(corners):
+    with pytest.raises(loop.LoopError):
+        loop.size_loop(10e-6, 50, 50e6, 2.5e9, 1.2, corners=corners)
+
+
+def test_slow_corner_takes_margin_that_tt_alone_would_not():
+    # The ss factors of plan a's filter: R and C about 12 % and 10 % high
+    nominal = loop.size_loop(10e-6, 50, 50e6, 2.5e9, 1.2)
+    cornered = loop.size_loop(10e-6, 50, 50e6, 2.5e9, 1.2, corners=((1.0, 1.0, 1.0), (1.0045, 1.1215, 1.1001)))
+    slow = loop.corner_margins({"ss": (1.0045 * 10e-6, 1.1215 * nominal.r_ohm, 1.1001 * nominal.c1_f,
+                                       1.1001 * nominal.c2_f)}, 50, 50e6)
+    assert slow["ss"]["least_margin_deg"] < loop.MARGIN_MIN_DEG
+    assert cornered.capacitance_f > nominal.capacitance_f
