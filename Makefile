@@ -122,8 +122,8 @@ signoff: netlist layout extract
 # ==============================================================================
 # Sweep of the frequency plans in tests/cases/plans/sweep_*.toml
 # ==============================================================================
-# .ci/run does not call the sweep, which takes about a quarter of an hour a
-# plan on two cores. A plan goes on past a failed step, which leaves its mark
+# .ci/run does not call the sweep, which takes about 20 minutes a plan on two
+# cores. A plan goes on past a failed step, which leaves its mark
 # in build/sweep/, and the table shows the misses. Several plans can run side
 # by side with make sweep-plan PLAN=NAME, and make sweep-table follows them.
 sweep:

@@ -323,7 +323,8 @@ def document(root, names, command, commit, today, limits):
     if sorted(names) != swept:
         lines += [f"This page comes from a partial run of {len(names)} of the {len(swept)} sweep plans, "
                   f"and a run of make sweep over every plan replaces it.", ""]
-    lines += [f"The table below gives the verdicts and worst figures of the {len(names)} plans of this run.", ""]
+    counted = "the plan" if len(names) == 1 else f"the {len(names)} plans"
+    lines += [f"The table below gives the verdicts and worst figures of {counted} of this run.", ""]
     lines += list_table(headings, [[row[key] for key in keys] for row in rows])
     if notes:
         lines += ["", "The notes below give the message of each step that failed.", ""]

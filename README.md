@@ -48,7 +48,7 @@ Each step reads the plan's sizes from `build/PLAN/sizes.*`, which `lagoon size` 
 
 The conversion and leakage benches save the last frame of each transient, and `python3 -m lagoon.measure` turns it into cg_db, irr_db and lo_if_iso_db as the post step that signoff runs after each deck. The current match bench sweeps the pump's OUT over the window with UP alone and then DN alone on, and the same post step gives mismatch_pct and icp_error_pct. The lock bench runs the extracted pump and filter for 20 us against a behavioural VCO and divider, and its post step gives lock_time_us and freq_error_ppm from interpolated divider edges. `lagoon plot-lock` draws the per-cycle error of lock runs as a PNG. The sizing method and the predicted figures are in `doc/sizing.rst`, and the measured figures beside them in `doc/downconverter_results.rst`. The charge pump and loop sizing, with its predicted and measured figures, is in `doc/pll_sizing.rst`. `python3 scripts/size_speed.py` times `lagoon size` against one ngspice AC run of the filter. `make study` runs `lagoon study rc`, which writes image rejection against filter R and C offsets to `build/PLAN/study` (`doc/rc_study.rst`); it needs matplotlib, which `make install` adds.
 
-`make sweep` sizes, builds and signs off each plan of `tests/cases/plans/sweep_*.toml` in turn, goes on past a plan that does not size or build, and writes the table of verdicts and worst figures in `doc/sweep.rst` with `scripts/sweep_table.py`. `SWEEP_PLANS` names a subset, and `make sweep-plan PLAN=NAME` runs one plan alone, so that several can run side by side before `make sweep-table`. CI does not run the sweep, which takes about a quarter of an hour a plan on two cores. `PLAN=NAME` finds its plan in `plans/` or else in `tests/cases/plans/`.
+`make sweep` sizes, builds and signs off each plan of `tests/cases/plans/sweep_*.toml` in turn, goes on past a plan that does not size or build, and writes the table of verdicts and worst figures in `doc/sweep.rst` with `scripts/sweep_table.py`. `SWEEP_PLANS` names a subset, and `make sweep-plan PLAN=NAME` runs one plan alone, so that several can run side by side before `make sweep-table`. CI does not run the sweep, which takes about 20 minutes a plan on two cores. `PLAN=NAME` finds its plan in `plans/` or else in `tests/cases/plans/`.
 
 The four IF paths from the mixers to the filter inputs must be drawn alike, and so must the four filter outputs. `python3 -m lagoon.drawn GDS --width-um 1.2` gives the drawn length of each filter pin's net in the top cell, as its metal area over the route width, and `python3 -m lagoon.netcaps SPICE NET ...` the total extracted capacitance of nets, their rc pieces included. `tests/test_route_match.py` holds both plans to 0.5 um between the IN routes and 2 % of the mean between the IN nets and between the OUT nets.
 
