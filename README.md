@@ -50,7 +50,7 @@ The conversion and leakage benches save the last frame of each transient, and `p
 
 Every plan that sizes is drawn. Where the downconverter would stand taller than its 150 um box, the tool folds the mixers' bias resistors into series segments (`bias_segments` in the sizes), and a block that still does not fit is drawn larger, with its outline and the missed area target printed by `lagoon size` and by the generator (`doc/sizing.rst`, Section 4.1).
 
-`make sweep` sizes, builds and signs off each plan of `tests/cases/plans/sweep_*.toml` in turn, goes on past a plan that does not size or build, and writes the table of verdicts and worst figures in `doc/sweep.rst` with `scripts/sweep_table.py`. `SWEEP_PLANS` names a subset, and `make sweep-plan PLAN=NAME` runs one plan alone, so that several can run side by side before `make sweep-table`. CI does not run the sweep, which takes about a quarter of an hour a plan on two cores. `PLAN=NAME` finds its plan in `plans/` or else in `tests/cases/plans/`.
+`make sweep` sizes, builds and signs off each plan of `tests/cases/plans/sweep_*.toml` in turn, goes on past a plan that does not size or build, and writes the table of verdicts and worst figures in `doc/sweep.rst` with `scripts/sweep_table.py`. `SWEEP_PLANS` names a subset, and `make sweep-plan PLAN=NAME` runs one plan alone, so that several can run side by side before `make sweep-table`. CI does not run the sweep, which takes about 20 minutes a plan on two cores. `PLAN=NAME` finds its plan in `plans/` or else in `tests/cases/plans/`.
 
 The four IF paths from the mixers to the filter inputs must be drawn alike, and so must the four filter outputs. `python3 -m lagoon.drawn GDS --width-um 1.2` gives the drawn length of each filter pin's net in the top cell, as its metal area over the route width, and `python3 -m lagoon.netcaps SPICE NET ...` the total extracted capacitance of nets, their rc pieces included. `tests/test_route_match.py` holds both plans to 0.5 um between the IN routes and 2 % of the mean between the IN nets and between the OUT nets.
 
