@@ -51,6 +51,15 @@ def command_size(arguments):
           f"C2 {loop_filter['c2_f'] * 1e12:.3f} pF, least margin {figures['least_margin_deg']:.1f} degrees "
           f"over tt, ss and ff, "
           f"lock {figures['lock_time_us']['low']:.2f} and {figures['lock_time_us']['high']:.2f} us")
+    corners = figures["margin_by_corner"]
+    print(f"{frequency_plan.path}: loop margin with the sampling delay " + ", ".join(
+        f"{entry['least_margin_deg']:.1f} degrees at {name} (Icp {entry['icp_a'] * 1e6:.2f} uA, "
+        f"R {entry['r_ohm'] / 1e3:.2f} kohm, C1 {entry['c1_f'] * 1e12:.2f} pF, C2 {entry['c2_f'] * 1e12:.3f} pF)"
+        for name, entry in corners.items()))
+    spur, offset = figures["ref_spur_dbc"], figures["static_offset_ps"]
+    print(f"{frequency_plan.path}: predicted reference spur {spur['low']:.1f} and {spur['high']:.1f} dBc at 1 and "
+          f"6 GHz/V, static phase offset {offset['high']:.1f} ps from {figures['net_charge_c'] * 1e15:.3f} fC "
+          f"of net pump charge per cycle")
 
 
 def command_study(arguments):

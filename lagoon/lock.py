@@ -69,8 +69,11 @@ def _integral(r_ohm, c1_f, c2_f, charge, difference, current, elapsed):
 
 
 def simulate(r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz, lo_hz, vdd_v, up_a, down_a,
-             start_below=START_BELOW, run_s=RUN_S, reset_s=RESET_DELAY_S):
-    """Lock transient of the loop from a VCO start_below under the LO, with exact divider edges."""
+             start_below=START_BELOW, run_s=RUN_S, reset_s=RESET_DELAY_S, net_charge_c=0.0):
+    """Lock transient of the loop from a VCO start_below under the LO, with exact divider edges.
+
+    net_charge_c is the charge that the pump adds to the filter in each cycle
+    at zero phase error, spread over the reset pulse while both sides are on."""
     r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz, lo_hz, vdd_v, run_s, reset_s = (
         _number(name, value, 0.0, strict=True) for name, value in (
             ("R", r_ohm), ("C1", c1_f), ("C2", c2_f), ("VCO gain", kvco_hz_per_v), ("division", division),
@@ -78,6 +81,7 @@ def simulate(r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz, lo_hz, vd
             ("reset delay", reset_s)))
     up_a, down_a = (_number(name, value, 0.0) for name, value in (("UP current", up_a), ("DN current", down_a)))
     start_below = _number("start offset", start_below)
+    overlap_a = _number("net charge per cycle", net_charge_c) / reset_s
 
     # Filter and VCO constants
     total = c1_f + c2_f
@@ -102,7 +106,7 @@ def simulate(r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz, lo_hz, vd
     # The segment's closed form is written out here in scalars, because this loop
     # runs about three times per reference cycle. phase_at holds the same form.
     while time < run_s:
-        current = (up_a if up else 0.0) - (down_a if down else 0.0)
+        current = (up_a if up else 0.0) - (down_a if down else 0.0) + (overlap_a if up and down else 0.0)
         target = current * share
         excess = difference - target
         linear = offset + slope * (charge + c1_f * target)
@@ -190,6 +194,87 @@ def phase_at(run, times_s):
                          run.currents_a[index], elapsed)
     offset = run.lo_hz - run.kvco_hz_per_v * run.vdd_v / 2.0
     return run.phases[index] + offset * elapsed + run.kvco_hz_per_v * integral
+
+
+def vctrl_at(run, times_s):
+    """VCTRL at each time, from the closed form of its segment."""
+    times = numpy.asarray(times_s, dtype=float)
+    if times.size == 0 or not numpy.all(numpy.isfinite(times)):
+        raise LockError("vctrl_at: times must be a non-empty list of numbers")
+    if times.min() < 0.0 or times.max() > run.run_s:
+        raise LockError(f"vctrl_at: times must lie within the run of {run.run_s * 1e6:g} us")
+    index = numpy.maximum(numpy.searchsorted(run.starts_s, times, side="right") - 1, 0)
+    elapsed = times - run.starts_s[index]
+    total = run.c1_f + run.c2_f
+    tau = run.r_ohm * run.c1_f * run.c2_f / total
+    current = run.currents_a[index]
+    target = current * run.r_ohm * run.c1_f / total
+    return (run.charges_c[index] + run.c1_f * target + current * elapsed
+            + run.c1_f * (run.differences_v[index] - target) * numpy.exp(-elapsed / tau)) / total
+
+
+def static_offset_ps(run, window_s=WINDOW_S):
+    """Mean time of the divider edges after their reference edges over the last window."""
+    edges = _window(_edges(run.edges_s), run.run_s, window_s)
+    period = 1.0 / run.reference_hz
+    return float(numpy.mean(edges - numpy.round(edges / period) * period)) * 1e12
+
+
+# ==============================================================================
+# Reference spur
+# ==============================================================================
+# The ripple is resampled on a grid this fine against the reference period
+SPUR_POINTS_PER_PERIOD = 400
+
+
+def ripple_amplitude(time_s, values, reference_hz, end_s=None, window_s=WINDOW_S):
+    """Amplitude of the component at the reference over whole reference periods ending at end_s."""
+    time, value = _samples(time_s, values)
+    reference = _reference(reference_hz)
+    end = float(time[-1]) if end_s is None else float(end_s)
+    periods = math.floor(window_s * reference + 1e-9)
+    if periods < 1:
+        raise LockError(f"a window of {window_s * 1e9:g} ns holds no whole reference period")
+    start = end - periods / reference
+    if time[0] > start + 1e-15 or end > time[-1] + 1e-15:
+        raise LockError(f"the record runs {time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us, shorter than "
+                        f"{periods} reference periods ending at {end * 1e6:.4g} us")
+    count = periods * SPUR_POINTS_PER_PERIOD
+    grid = start + (numpy.arange(count) + 0.5) * (end - start) / count
+    sampled = numpy.interp(grid, time, value)
+    component = numpy.mean((sampled - sampled.mean()) * numpy.exp(-2j * math.pi * reference * grid))
+    return 2.0 * abs(component)
+
+
+def spur_dbc(kvco_hz_per_v, amplitude_v, reference_hz):
+    """Narrowband FM sideband at the reference offset, 20 log10 of Kvco A / (2 f_ref)."""
+    kvco = _number("VCO gain", kvco_hz_per_v, 0.0, strict=True)
+    amplitude = _number("ripple amplitude", amplitude_v, 0.0, strict=True)
+    return 20.0 * math.log10(kvco * amplitude / (2.0 * _reference(reference_hz)))
+
+
+def predicted_spur_dbc(run, window_s=WINDOW_S):
+    """Reference spur of an event-model run, from VCTRL over the last whole periods."""
+    period = 1.0 / run.reference_hz
+    periods = math.floor(window_s * run.reference_hz + 1e-9)
+    time = numpy.linspace(run.run_s - periods * period, run.run_s, periods * SPUR_POINTS_PER_PERIOD * 4 + 1)
+    return spur_dbc(run.kvco_hz_per_v, ripple_amplitude(time, vctrl_at(run, time), run.reference_hz,
+                                                        run.run_s, window_s), run.reference_hz)
+
+
+def _samples(time_s, values):
+    try:
+        time = numpy.asarray(time_s, dtype=float)
+        value = numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise LockError("the record is not made of numbers") from None
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise LockError("the record is not one time and one value column of at least two points")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
+        raise LockError("the record holds a value that is not finite")
+    if numpy.any(numpy.diff(time) <= 0.0):
+        raise LockError("the record's time does not rise")
+    return time, value
 
 
 # ==============================================================================

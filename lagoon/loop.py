@@ -190,6 +190,9 @@ class LoopSizes:
     settled_error_pct: dict
     candidates_tried: int
     corner_margins: dict = None
+    spur_dbc: dict = None
+    static_offset_ps: dict = None
+    net_charge_c: float = 0.0
 
     @property
     def capacitance_f(self):
@@ -245,11 +248,15 @@ def best_failure(failures):
     return min(failures, key=lambda key: failures[key][1][:2])
 
 
-def _lock(r_ohm, c1_f, c2_f, gain, division, reference_hz, lo_hz, vdd_v, up_a, down_a):
-    run = lock.simulate(r_ohm, c1_f, c2_f, gain, division, reference_hz, lo_hz, vdd_v, up_a, down_a)
+def _lock(r_ohm, c1_f, c2_f, gain, division, reference_hz, lo_hz, vdd_v, up_a, down_a, net_charge_c=0.0):
+    """Lock time, settled error, settled VCTRL, reference spur and static offset of one event-model run."""
+    run = lock.simulate(r_ohm, c1_f, c2_f, gain, division, reference_hz, lo_hz, vdd_v, up_a, down_a,
+                        net_charge_c=net_charge_c)
     return (lock.lock_time_us(run.edges_s, reference_hz),
             lock.worst_error_pct(run.edges_s, reference_hz, run.run_s),
-            float(run.settled_vctrl_v))
+            float(run.settled_vctrl_v),
+            lock.predicted_spur_dbc(run),
+            lock.static_offset_ps(run))
 
 
 def corner_margins(corner_values, division, reference_hz):
@@ -277,12 +284,13 @@ def least_corner(table):
 
 
 def figures(r_ohm, c1_f, c2_f, crossover_hz, ratio, icp_a, up_a, down_a, division, reference_hz, lo_hz, vdd_v,
-            locks=None, corner_values=None):
+            locks=None, corner_values=None, net_charge_c=0.0):
     """Margins over the gains and the predicted lock of one filter.
 
     With corner_values, the least margin is the least over those corners too."""
     if locks is None:
-        locks = {name: _lock(r_ohm, c1_f, c2_f, GAINS[name], division, reference_hz, lo_hz, vdd_v, up_a, down_a)
+        locks = {name: _lock(r_ohm, c1_f, c2_f, GAINS[name], division, reference_hz, lo_hz, vdd_v, up_a, down_a,
+                             net_charge_c)
                  for name in LOCK_GAINS}
     chosen = float(r_ohm), float(c1_f), float(c2_f)
     gains = numpy.geomspace(KVCO_LOW_HZ_PER_V, KVCO_HIGH_HZ_PER_V, GAIN_POINTS)
@@ -301,7 +309,10 @@ def figures(r_ohm, c1_f, c2_f, crossover_hz, ratio, icp_a, up_a, down_a, divisio
         lock_time_us={name: locks[name][0] for name in LOCK_GAINS},
         settled_error_pct={name: locks[name][1] for name in LOCK_GAINS},
         settled_vctrl_v={name: locks[name][2] for name in LOCK_GAINS},
-        candidates_tried=0)
+        candidates_tried=0,
+        spur_dbc={name: locks[name][3] for name in LOCK_GAINS},
+        static_offset_ps={name: locks[name][4] for name in LOCK_GAINS},
+        net_charge_c=float(net_charge_c))
     if corner_values:
         table = corner_margins(corner_values, division, reference_hz)
         _, worst = least_corner(table)
@@ -325,7 +336,7 @@ def holds(sizes, margin_min_deg=MARGIN_MIN_DEG):
 
 
 def size_loop(icp_a, division, reference_hz, lo_hz, vdd_v, up_a=None, down_a=None,
-              crossovers_hz=None, ratios=None, margin_min_deg=MARGIN_MIN_DEG, corners=NOMINAL):
+              crossovers_hz=None, ratios=None, margin_min_deg=MARGIN_MIN_DEG, corners=NOMINAL, net_charge_c=0.0):
     """Least C1 + C2 whose margin, crossover and predicted lock meet their targets at 1 to 6 GHz/V.
 
     corners holds the pump current, R and C of each corner over their tt values,
@@ -382,13 +393,13 @@ def size_loop(icp_a, division, reference_hz, lo_hz, vdd_v, up_a=None, down_a=Non
     failures = {}
     for tried, index in enumerate(order, start=1):
         results = {name: _lock(r[index], c1[index], c2[index], GAINS[name], division, reference_hz, lo_hz,
-                               vdd_v, up_a, down_a) for name in LOCK_GAINS}
-        if all(time_us <= LOCK_MAX_US and error_pct < SETTLED_MAX_PCT for time_us, error_pct, _ in results.values()):
+                               vdd_v, up_a, down_a, net_charge_c) for name in LOCK_GAINS}
+        if all(time_us <= LOCK_MAX_US and error_pct < SETTLED_MAX_PCT for time_us, error_pct, *_ in results.values()):
             break
         name = slowest(results)
         failures[index] = (name, results[name])
     else:
-        name, (time_us, error_pct, _) = failures[best_failure(failures)]
+        name, (time_us, error_pct, *_) = failures[best_failure(failures)]
         raise LoopError(f"{searched} (the {tried} smallest that hold the margin and crossover) locks within "
                         f"{LOCK_MAX_US:g} us at 1 and 6 GHz/V with the per-cycle error below {SETTLED_MAX_PCT:g} % "
                         f"over the last 2 us (best {time_us:.4f} us and {error_pct:.2g} % at "
@@ -396,6 +407,6 @@ def size_loop(icp_a, division, reference_hz, lo_hz, vdd_v, up_a=None, down_a=Non
 
     # Figures of the chosen loop, worked out afresh from its own values
     sizes = figures(r[index], c1[index], c2[index], crossover[index], ratio[index], icp_a, up_a, down_a, division,
-                    reference_hz, lo_hz, vdd_v, locks=results)
+                    reference_hz, lo_hz, vdd_v, locks=results, net_charge_c=net_charge_c)
     sizes.candidates_tried = tried
     return sizes

@@ -222,6 +222,9 @@ def loop_section(loop_design):
             "lock_time_us":           _per_gain(drawn.lock_time_us),
             "settled_vctrl_v":        _per_gain(drawn.settled_vctrl_v, 6),
             "settled_error_pct":      _per_gain(drawn.settled_error_pct, 6),
+            "net_charge_c":           drawn.net_charge_c,
+            "static_offset_ps":       _per_gain(drawn.static_offset_ps or {}),
+            "ref_spur_dbc":           _per_gain(drawn.spur_dbc or {}),
             "margin_by_corner":       {name: {key: round(value, 4) if key.endswith("deg") else value
                                               for key, value in entry.items()}
                                        for name, entry in (drawn.corner_margins or {}).items()},

@@ -4,7 +4,7 @@
 import math
 from dataclasses import dataclass
 
-from . import devices, loop, pump
+from . import devices, loop, pump, pumpcharge
 from .corners import BY_NAME, CORNERS
 
 # ==============================================================================
@@ -110,12 +110,23 @@ def figures(placed, geometry, values=None):
     """Margins and predicted lock of the filter as drawn, with the placed loop's currents and plan."""
     return loop.figures(geometry.r_ohm, geometry.c1_f, geometry.c2_f, placed.crossover_hz,
                         geometry.c1_f / geometry.c2_f, placed.icp_a, placed.up_a, placed.down_a, placed.division,
-                        placed.reference_hz, placed.lo_hz, placed.vdd_v, corner_values=values)
+                        placed.reference_hz, placed.lo_hz, placed.vdd_v, corner_values=values,
+                        net_charge_c=placed.net_charge_c)
+
+
+def net_charge(path=pumpcharge.DATA):
+    """The pump's measured net charge per cycle at tt, per ampere of pump current."""
+    try:
+        measured_a, table = pumpcharge.load(path)
+    except pumpcharge.PumpChargeError as error:
+        raise PllError(str(error)) from None
+    return table["tt"] / measured_a
 
 
 def size(stack_data, passive, plan):
     """Least pump current whose pump and loop meet their targets; its filter as drawn."""
     vdd = BY_NAME["tt"].vdd
+    charge_per_ampere = net_charge()
     tried = {}
     for current in CURRENTS_A:
         try:
@@ -124,7 +135,8 @@ def size(stack_data, passive, plan):
             loop_sizes = loop.size_loop(current, int(plan.division), float(plan.reference_hz), float(plan.lo_hz),
                                         vdd, up_a=float(up) * current, down_a=float(down) * current,
                                         margin_min_deg=loop.MARGIN_MIN_DEG + DRAWING_GUARD_DEG,
-                                        corners=corner_factors(stack_data, passive, pump_sizes))
+                                        corners=corner_factors(stack_data, passive, pump_sizes),
+                                        net_charge_c=charge_per_ampere * current)
             geometry = filter_geometry(passive, loop_sizes)
             drawn = figures(loop_sizes, geometry, corner_values(stack_data, passive, pump_sizes, geometry))
             missed = loop.holds(drawn)

@@ -228,6 +228,14 @@ set bias_centres {}
 foreach {name side offset drain source row} $switches {
     set x [expr {$side * $offset}]
     place ring_mixer_switch $x $switch_y [expr {$side > 0 ? "h" : "0"}]
+
+    # A one-finger device keeps a second gate contact below its finger, whose
+    # 0.51 by 0.29 um Metal2 pad is under the area rule (M2.d), so the pad
+    # is grown 0.1 um downward, away from the source strips.
+    if {$fingers == 1} {
+        set pad_top [expr {$switch_y - $gate_strip}]
+        rect m2 [expr {$x - 0.255}] [expr {$pad_top - 0.39}] [expr {$x + 0.255}] [expr {$pad_top - 0.1}]
+    }
     foreach bias_x [segment_centres $x $side] {
         place ring_mixer_bias $bias_x $bias_y
         lappend bias_centres $bias_x

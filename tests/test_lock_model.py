@@ -339,3 +339,86 @@ def test_interpolated_edges_of_a_ramp():
 def test_bad_phase_waveform_fails(edges, time, phase):
     with pytest.raises(lock.LockError):
         edges(time, phase)
+
+
+# ==============================================================================
+# Net pump charge, VCTRL and the reference spur
+# ==============================================================================
+SPUR_LOOP = dict(r_ohm=27.5e3, c1_f=20.5e-12, c2_f=0.374e-12, division=50, reference_hz=50e6, lo_hz=2.5e9,
+                 vdd_v=1.2, up_a=10e-6, down_a=10e-6)
+
+
+@pytest.fixture(scope="module")
+def charged_runs():
+    return {charge: lock.simulate(kvco_hz_per_v=6e9, net_charge_c=charge, **SPUR_LOOP)
+            for charge in (0.0, 0.85e-15, -0.85e-15)}
+
+
+def test_net_charge_sets_the_static_offset(charged_runs):
+    # At lock the pump's extra charge is cancelled by a pulse of Icp for q / Icp
+    assert abs(lock.static_offset_ps(charged_runs[0.0])) < 1.0
+    assert lock.static_offset_ps(charged_runs[0.85e-15]) == pytest.approx(-85.0, rel=0.03)
+    assert lock.static_offset_ps(charged_runs[-0.85e-15]) == pytest.approx(85.0, rel=0.03)
+
+
+def test_vctrl_follows_the_vco_phase(charged_runs):
+    run = charged_runs[0.85e-15]
+    times = numpy.array([3.0101e-6, 7.31e-6, 15.0043e-6])
+    step = 1e-13
+    rate = (lock.phase_at(run, times + step) - lock.phase_at(run, times - step)) / (2.0 * step)
+    frequency = run.lo_hz + run.kvco_hz_per_v * (lock.vctrl_at(run, times) - run.vdd_v / 2.0)
+    assert rate == pytest.approx(frequency, rel=1e-6)
+
+
+def test_spur_rises_with_the_net_charge(charged_runs):
+    quiet = lock.predicted_spur_dbc(charged_runs[0.0])
+    charged = lock.predicted_spur_dbc(charged_runs[0.85e-15])
+    assert charged > quiet + 20.0
+    assert lock.predicted_spur_dbc(charged_runs[-0.85e-15]) == pytest.approx(charged, abs=1.0)
+
+
+def test_spur_closed_form():
+    # 6 GHz/V with 1 mV at 50 MHz: 6 MHz of peak deviation over 100 MHz
+    assert lock.spur_dbc(6e9, 1e-3, 50e6) == pytest.approx(20.0 * math.log10(0.06), abs=1e-9)
+    assert lock.spur_dbc(1e9, 1e-3, 50e6) == pytest.approx(lock.spur_dbc(6e9, 1e-3, 50e6) - 15.563, abs=1e-3)
+
+
+def sine_record(amplitude, frequency, reference_hz=50e6, run_s=4e-6, points=200000, phase=0.7):
+    time = numpy.sort(numpy.random.default_rng(7).uniform(0.0, run_s, points))
+    time[0], time[-1] = 0.0, run_s
+    return time, 0.6 + amplitude * numpy.sin(2.0 * math.pi * frequency * time + phase)
+
+
+def test_ripple_of_a_known_sine():
+    time, values = sine_record(150e-6, 50e6)
+    assert lock.ripple_amplitude(time, values, 50e6) == pytest.approx(150e-6, rel=2e-3)
+
+
+def test_ripple_at_twice_the_reference_reads_nothing():
+    time, values = sine_record(150e-6, 100e6)
+    assert lock.ripple_amplitude(time, values, 50e6) < 1e-6
+
+
+@pytest.mark.parametrize("amplitude, passes", [(52.0e-6, True), (53.5e-6, False)])
+def test_spur_just_inside_and_past_fifty_dbc(amplitude, passes):
+    # -50 dBc at 6 GHz/V and 50 MHz is 52.7 uV of ripple
+    time, values = sine_record(amplitude, 50e6)
+    spur = lock.spur_dbc(6e9, lock.ripple_amplitude(time, values, 50e6), 50e6)
+    assert (spur <= -50.0) is passes
+
+
+def test_record_shorter_than_the_window_fails():
+    time, values = sine_record(150e-6, 50e6, run_s=1.5e-6)
+    with pytest.raises(lock.LockError, match="shorter than"):
+        lock.ripple_amplitude(time, values, 50e6)
+
+
+@pytest.mark.parametrize("time, values", [
+    ([0.0, 1e-6], [0.6]),
+    ([0.0, 1e-6, 0.5e-6], [0.6, 0.6, 0.6]),
+    ([0.0, 1e-6], [0.6, float("nan")]),
+    ("garbled", "record"),
+])
+def test_garbled_record_fails(time, values):
+    with pytest.raises(lock.LockError):
+        lock.ripple_amplitude(time, values, 50e6)
