@@ -13,7 +13,7 @@ def curves(runs, reference_hz):
     """Per-cycle divided frequency error in per cent against time in us, per labelled run folder."""
     result = {}
     for label, folder in runs.items():
-        time, divided, _, _ = measure.read_lock(Path(folder) / "lock.txt")
+        time, divided, *_ = measure.read_lock(Path(folder) / "lock.txt")
         try:
             times, errors = lock.cycle_errors(lock.edges_interpolated(time, divided), reference_hz)
         except lock.LockError as error:

@@ -208,25 +208,34 @@ def current_match(folder, sizes_path):
 # ==============================================================================
 # Lock with the behavioural VCO
 # ==============================================================================
-LOCK_MIN_POINTS = 1000
+LOCK_MIN_POINTS    = 1000
+LOCK_COLUMNS       = 8
+SPUR_POINTS_PERIOD = 16
 
 
 def read_lock(path):
-    """Time, divided phase, its offset from the reference and VCTRL, from the lock bench's wrdata file."""
+    """Time, divided phase, its offset from the reference, VCTRL and the VCO gain, from the lock bench's wrdata file.
+
+    The deck writes the gain in Hz/V as a constant column, so that the record
+    carries the gain it ran at."""
     path = Path(path)
     table = read_table(path, "lock")
-    if table.shape[1] != 6:
-        raise MeasureError(f"{path}: {table.shape[1]} columns, 6 expected (divided phase, its offset, VCTRL)")
+    if table.shape[1] != LOCK_COLUMNS:
+        raise MeasureError(f"{path}: {table.shape[1]} columns, {LOCK_COLUMNS} expected "
+                           f"(divided phase, its offset, VCTRL, VCO gain)")
     if table.shape[0] < LOCK_MIN_POINTS:
         raise MeasureError(f"{path}: {table.shape[0]} points, at least {LOCK_MIN_POINTS} needed")
     if not numpy.all(numpy.isfinite(table)):
         raise MeasureError(f"{path}: holds a value that is not finite")
     time = table[:, 0]
-    if not (numpy.array_equal(table[:, 2], time) and numpy.array_equal(table[:, 4], time)):
+    if not all(numpy.array_equal(table[:, index], time) for index in (2, 4, 6)):
         raise MeasureError(f"{path}: the vectors do not share one time axis")
     if numpy.any(numpy.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not rise")
-    return time, table[:, 1], table[:, 3], table[:, 5]
+    gain = table[:, 7]
+    if not (gain[0] > 0 and numpy.all(gain == gain[0])):
+        raise MeasureError(f"{path}: the VCO gain column is not one positive constant")
+    return time, table[:, 1], table[:, 3], table[:, 5], float(gain[0])
 
 
 def reference(sizes_path):
@@ -255,9 +264,55 @@ def lock_figures(time, divided, offset, vctrl, reference_hz):
     return figures
 
 
+def spur_amplitude(time, vctrl, reference_hz, window_s=lock.WINDOW_S):
+    """Amplitude of VCTRL at the reference over the whole reference periods that end the run inside the window.
+
+    VCTRL is taken as linear between the simulator's points, and its product
+    with the complex exponential is integrated exactly segment by segment, so
+    uneven time points need no resampling."""
+    time = numpy.asarray(time, dtype=float)
+    vctrl = numpy.asarray(vctrl, dtype=float)
+    end = float(time[-1])
+    if end - time[0] < window_s * (1 - 1e-9):
+        raise MeasureError(f"the record covers {(end - time[0]) * 1e6:.4g} us, less than the "
+                           f"{window_s * 1e6:g} us spur window")
+    periods = math.floor(window_s * reference_hz * (1 + 1e-9))
+    if periods < 1:
+        raise MeasureError(f"the {window_s * 1e6:g} us spur window holds no whole reference period")
+    start = end - periods / reference_hz
+
+    # Window with its first point interpolated
+    inside = time > start
+    times = numpy.concatenate([[start], time[inside]])
+    values = numpy.concatenate([[numpy.interp(start, time, vctrl)], vctrl[inside]])
+    steps = numpy.diff(times)
+    if steps.max() > 1.0 / (SPUR_POINTS_PERIOD * reference_hz):
+        raise MeasureError(f"a time step of {steps.max() * 1e12:.4g} ps in the spur window is longer than "
+                           f"1/{SPUR_POINTS_PERIOD} of the reference period")
+
+    # Exact integrals of the linear segments
+    span = times[-1] - times[0]
+    values = values - numpy.sum(steps * (values[:-1] + values[1:]) / 2.0) / span
+    omega = 2.0 * math.pi * reference_hz
+    turns = numpy.exp(-1j * omega * (times - start))
+    slopes = numpy.diff(values) / steps
+    rises = -2j * numpy.sin(omega * steps / 2.0) * numpy.exp(-1j * omega * steps / 2.0) * turns[:-1]
+    integral = (1j * (values[-1] * turns[-1] - values[0] * turns[0]) / omega
+                + numpy.sum(slopes * rises) / omega ** 2)
+    return 2.0 * abs(integral) / span
+
+
+def spur_dbc(amplitude_v, gain_hz_per_v, reference_hz):
+    """Narrowband FM sideband at the reference offset, 20 log10(Kvco A / (2 f_ref))."""
+    return decibels(gain_hz_per_v * amplitude_v / (2.0 * reference_hz), "the reference ripple on VCTRL")
+
+
 def lock_run(folder, sizes_path):
-    time, divided, offset, vctrl = read_lock(Path(folder) / "lock.txt")
-    return lock_figures(time, divided, offset, vctrl, reference(sizes_path))
+    time, divided, offset, vctrl, gain = read_lock(Path(folder) / "lock.txt")
+    reference_hz = reference(sizes_path)
+    figures = lock_figures(time, divided, offset, vctrl, reference_hz)
+    figures["ref_spur_dbc"] = spur_dbc(spur_amplitude(time, vctrl, reference_hz), gain, reference_hz)
+    return figures
 
 
 # ==============================================================================

@@ -14,14 +14,21 @@ import conftest
 REFERENCE = 50e6
 STEP      = 0.5e-9
 RUN       = 20e-6
+GAIN      = 6e9
 
 
-def write(folder, divided, offset=None, vctrl=None, time=None):
-    """lock.txt as the bench's wrdata writes it, and a sizes file with the reference."""
+def write(folder, divided, offset=None, vctrl=None, time=None, gain=GAIN):
+    """lock.txt as the bench's wrdata writes it, and a sizes file with the reference.
+
+    VCTRL carries a 100 uV ripple at the reference unless given, since a flat
+    one has no spur figure."""
     time = numpy.arange(0.0, RUN + STEP / 2, STEP) if time is None else time
     offset = numpy.zeros_like(time) if offset is None else numpy.broadcast_to(offset, time.shape)
-    vctrl = numpy.full_like(time, 0.6) if vctrl is None else numpy.broadcast_to(vctrl, time.shape)
-    numpy.savetxt(folder / "lock.txt", numpy.column_stack([time, divided(time), time, offset, time, vctrl]))
+    ripple = 0.6 + 1e-4 * numpy.sin(2 * math.pi * REFERENCE * time)
+    vctrl = ripple if vctrl is None else numpy.broadcast_to(vctrl, time.shape)
+    gain = numpy.broadcast_to(gain, time.shape)
+    numpy.savetxt(folder / "lock.txt", numpy.column_stack([time, divided(time), time, offset, time, vctrl,
+                                                           time, gain]))
     sizes = folder / "sizes.json"
     sizes.write_text(json.dumps({"plan": {"reference_hz": REFERENCE}}))
     return sizes
@@ -94,9 +101,9 @@ def test_missing_record(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
-    ("0 0 0 0 0 x\n", "can't be read"),
-    ("0 0 0 0\n" * 2000, "6 expected"),
-    ("0 0 0 0 0 0.6\n" * 10, "at least 1000"),
+    ("0 0 0 0 0 x 0 6e9\n", "can't be read"),
+    ("0 0 0 0 0 0.6\n" * 2000, "8 expected"),
+    ("0 0 0 0 0 0.6 0 6e9\n" * 10, "at least 1000"),
 ])
 def test_garbled_record(tmp_path, text, message):
     sizes = write(tmp_path, lambda t: REFERENCE * t)
@@ -145,12 +152,12 @@ def run_post(folder, sizes):
     return conftest.run_post("lock", folder, sizes)
 
 
-def test_post_step_prints_four_figures(tmp_path):
+def test_post_step_prints_five_figures(tmp_path):
     sizes = write(tmp_path, lambda t: REFERENCE * (1 + 2e-6) * t)
     result = run_post(tmp_path, sizes)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["lock_time_us", "freq_error_ppm", "settled_vctrl_v", "static_phase_offset_ps"]
+    assert names == ["lock_time_us", "freq_error_ppm", "settled_vctrl_v", "static_phase_offset_ps", "ref_spur_dbc"]
 
 
 def test_post_step_fails_on_a_garbled_record(tmp_path):
