@@ -43,14 +43,15 @@ C {gnd.sym} 420 -120 0 0 {name=g4 lab=0}
 C {code_shown.sym} -900 100 0 0 {name=VCO only_toplevel=true
 value="tcleval(* VCO and divider as one integrator of the divided phase against the
 * reference, in cycles, so that its value stays small and exact. Reference and
-* divider edges are the same steep smooth step at each whole phase, and the 1 nF
-* loads make the step control place time points on them.
+* divider edges are the same steep smooth step at each whole phase.
 BREF ref 0 v = \{vdd / 2\} * (1 + tanh(200 * sin(6.283185307179586 * $reference_freq * (time - 1.025n))))
 CREF ref 0 1n
 BPHASE 0 perr i = \{1e-9 / $division\} * ($lo_freq + \{kvco\} * (v(vctrl) - \{vdd / 2\})) - [expr \{1e-9 * $reference_freq\}]
 CPHASE perr 0 1n
 BDIV div 0 v = \{vdd / 2\} * (1 + tanh(200 * sin(6.283185307179586 * ($reference_freq * (time - 1.025n) + v(perr)))))
 CDIV div 0 1n
+* The gain as a node voltage in Hz/V, so that the record carries it
+BGAIN vco_gain 0 v = \{kvco\}
 )"}
 C {code_shown.sym} -900 350 0 0 {name=PFD only_toplevel=true
 value=".model edge adc_bridge(in_low=\{vdd / 2\} in_high=\{vdd / 2\} rise_delay=1p fall_delay=1p)
@@ -67,10 +68,12 @@ ADRIVE [up_d upb_d dn_d dnb_d] [up_drive upb_drive dn_drive dnb_drive] drive"}
 C {code_shown.sym} 420 0 0 0 {name=CONTROL only_toplevel=true
 value="tcleval(* The filter starts at the control voltage that puts the VCO 3 % below the LO.
 .ic v(vctrl) = \{vdd / 2 - 0.03 * $lo_freq / kvco\} v(x2.mid) = \{vdd / 2 - 0.03 * $lo_freq / kvco\} v(perr) = 0
+* The phase detector sees an edge at the first time point past it, so the
+* largest step is 1/400 of the reference period and never over 50 ps.
 .control
-tran 50p 20u
-linearize v(perr) v(vctrl)
+tran 50p 20u 0 [expr \{min(50e-12, 1.0 / (400 * $reference_freq))\}]
+linearize v(perr) v(vctrl) v(vco_gain)
 let divided = $reference_freq * (time - 1.025e-9) + v(perr)
-wrdata lock.txt divided v(perr) v(vctrl)
+wrdata lock.txt divided v(perr) v(vctrl) v(vco_gain)
 .endc
 )"}
