@@ -191,11 +191,13 @@ The current match bench runs each sweep from an operating point that it finds at
 6.1 Bench
 ---------
 
-The lock bench drives the extracted charge_pump and loop_filter from a phase detector of XSPICE digital models: two d_dff clocked by the reference and the divider, cleared through a d_and whose rising delay of 300 ps keeps both pumps on in every cycle, and dac_bridge outputs with 50 ps edges from 0 to vdd into UP, UPB, DN and DNB. The VCO and divider are one integrator of the divided phase against the reference, a behavioural current into a capacitor whose voltage is in cycles, with f = f_LO + Kvco (VCTRL - vdd/2). Because the integrator holds only the difference from the reference, its value stays small and the simulator's tolerances keep it exact. The reference and divider edges are the same steep smooth step at each whole phase, fed to the phase detector through adc_bridge. Both filter nodes start at the control voltage that puts the VCO 3 % below the LO, and the transient runs 20 us with steps of at most 50 ps.
+The lock bench drives the extracted charge_pump and loop_filter from a phase detector of XSPICE digital models: two d_dff clocked by the reference and the divider, cleared through a d_and whose rising delay of 300 ps keeps both pumps on in every cycle, and dac_bridge outputs with 50 ps edges from 0 to vdd into UP, UPB, DN and DNB. The VCO and divider are one integrator of the divided phase against the reference, a behavioural current into a capacitor whose voltage is in cycles, with f = f_LO + Kvco (VCTRL - vdd/2). Because the integrator holds only the difference from the reference, its value stays small and the simulator's tolerances keep it exact. The reference and divider edges are the same steep smooth step at each whole phase, fed to the phase detector through adc_bridge. Both filter nodes start at the control voltage that puts the VCO 3 % below the LO, and the transient runs 20 us with steps of at most 1/400 of the reference period and never over 50 ps: 50 ps at the shipped plans' 50 MHz, as before, and 12.5 ps at 200 MHz. The deck takes the reference from sizes.tcl and writes the step into the tran line. A behavioural source holds the VCO gain in Hz/V as a node voltage, and the deck writes it into the record beside VCTRL, so that the post step knows the gain that each run used.
 
 The post step finds each divider edge by interpolating the divided phase between time points, and takes lock_time_us and freq_error_ppm from the per-cycle divided frequency as Section 8 of the architecture defines them. It also prints the mean VCTRL over the last 2 us and the static phase offset, the mean time of the divider edge after the reference edge over the last 2 us. These two are figures, not rows.
 
-The phase detector sees each edge at the first time point past it, so its edges carry up to one step (50 ps) of timing noise, which appears as a per-cycle error of up to about 0.05 % at 6 GHz/V after lock (``miss:bench:lock_edge_jitter``). The divided phase that the figures are taken from is interpolated and carries none of it.
+ref_spur_dbc is 20 log10(Kvco A / (2 f_ref)), the narrowband FM sideband at the reference offset, as Section 4 of the architecture defines it. A is the amplitude of VCTRL at the reference frequency over the whole reference periods that end the run inside its last 2 us (100 periods at 50 MHz). The post step takes VCTRL as linear between the simulator's points, removes its mean over that window and integrates its product with the complex exponential exactly over each segment, so the uneven time points need no resampling. A record shorter than 2 us, one whose steps in the window are longer than 1/16 of the reference period, one without the gain column or with a gain that is not one positive constant, and a missing or garbled record each fail with a one-line message.
+
+The phase detector sees each edge at the first time point past it, so its edges carry up to one step (0.25 % of the reference period) of timing noise, which appears as a per-cycle error of up to about 0.05 % at 6 GHz/V after lock (``miss:bench:lock_edge_jitter``). The divided phase that the figures are taken from is interpolated and carries none of it. Before the step followed the reference, a plan at 200 MHz ran with the same 50 ps, 1 % of its period, and missed lock_time at 4 of 6 points; with 12.5 ps its schematic at 6 GHz/V locks in 0.05 us and its worst per-cycle error over the last 2 us of a 4 us run is 0.026 %. A comb of forced time points (breakpoints of a repeating pwl source, 1.25 ps apart within 125 ps of each reference edge) brought the same run to 0.001 %, but took 2.2 times as many points, and at the shipped plans' 50 MHz it would cost well over their present run time.
 
 6.2 Results
 -----------

@@ -296,9 +296,9 @@ def spur_amplitude(time, vctrl, reference_hz, window_s=lock.WINDOW_S):
     omega = 2.0 * math.pi * reference_hz
     turns = numpy.exp(-1j * omega * (times - start))
     slopes = numpy.diff(values) / steps
-    rises = -2j * numpy.sin(omega * steps / 2.0) * numpy.exp(-1j * omega * steps / 2.0) * turns[:-1]
+    turn_changes = -2j * numpy.sin(omega * steps / 2.0) * numpy.exp(-1j * omega * steps / 2.0) * turns[:-1]
     integral = (1j * (values[-1] * turns[-1] - values[0] * turns[0]) / omega
-                + numpy.sum(slopes * rises) / omega ** 2)
+                + numpy.sum(slopes * turn_changes) / omega ** 2)
     return 2.0 * abs(integral) / span
 
 
