@@ -210,6 +210,7 @@ def current_match(folder, sizes_path):
 # ==============================================================================
 LOCK_MIN_POINTS    = 1000
 LOCK_COLUMNS       = 8
+GAIN_SPREAD        = 1e-6
 SPUR_POINTS_PERIOD = 16
 
 
@@ -217,7 +218,8 @@ def read_lock(path):
     """Time, divided phase, its offset from the reference, VCTRL and the VCO gain, from the lock bench's wrdata file.
 
     The deck writes the gain in Hz/V as a constant column, so that the record
-    carries the gain it ran at."""
+    carries the gain it ran at. The simulator solves that node only to its
+    tolerance, about 1e-11 of the value, so the column may spread by 1e-6."""
     path = Path(path)
     table = read_table(path, "lock")
     if table.shape[1] != LOCK_COLUMNS:
@@ -233,9 +235,10 @@ def read_lock(path):
     if numpy.any(numpy.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not rise")
     gain = table[:, 7]
-    if not (gain[0] > 0 and numpy.all(gain == gain[0])):
+    mean = float(numpy.mean(gain))
+    if not (mean > 0 and numpy.ptp(gain) <= GAIN_SPREAD * mean):
         raise MeasureError(f"{path}: the VCO gain column is not one positive constant")
-    return time, table[:, 1], table[:, 3], table[:, 5], float(gain[0])
+    return time, table[:, 1], table[:, 3], table[:, 5], mean
 
 
 def reference(sizes_path):
