@@ -248,12 +248,83 @@ The divider edge leads the reference edge by 62 to 96 ps at lock, which sets the
 
 .. image:: lock_a_tt.png
 
+The reference spur below comes from ``signoff run`` of pll-a and pll-b on 2026-12-22 at the commit that adds ref_spur_dbc, with the step of Section 6.1. At 6 GHz/V it misses the -50 dBc row at every corner of both plans, and it meets it at 1 GHz/V. Both runs end SIGNOFF OPEN on ``pll:spec:ref_spur*``; every other row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 15
+
+   * - ref_spur_dbc at tt / ss / ff
+     - 1 GHz/V
+     - 6 GHz/V
+     - Limit
+   * - Plan a
+     - -58.2 / -61.4 / -56.0
+     - -42.7 / -45.9 / -40.4
+     - at most -50
+   * - Plan b
+     - -55.6 / -58.7 / -53.6
+     - -40.0 / -43.2 / -38.0
+     - at most -50
+
 6.3 Event model against the bench
 ---------------------------------
 
 On the schematic of plan a at tt, the bench locks in 1.34 us at 1 GHz/V against the event model's 1.20 us, within the 15 % that the tests hold, and settles at 0.6000 V at both gains against 0.600 V. At 6 GHz/V it locks in 0.50 us against 0.36 us, 39 % apart (``miss:sizing:lock_time_fast``). The event model has an ideal pump and exact edges, while the bench has the transistor pump, its switching delays and the edge timing noise above. The extracted cells lock 1.8 to 2.1 times slower than the model at 1 GHz/V and 1.2 to 1.5 times at 6 GHz/V, which is not held by any test.
 
 The VCO and divider alone give the divided period of a fixed control voltage exactly (19.920319 ns at 1 GHz/V and 19.531250 ns at 6 GHz/V, 10 mV above vdd/2, against N / (f_LO + Kvco 0.01 V)), and a higher VCTRL gives a shorter period (``tests/test_lock_ngspice.py``).
+
+6.4 Reference at 200 MHz
+------------------------
+
+The sweep plan at the top of the reference range (``tests/cases/plans/sweep_ref200.toml``: RF 2.7 GHz, LO 2.4 GHz, N = 12) was sized, built and extracted, and its lock deck run through ngspice at each corner and gain for 4 us rather than 20 us, in run folders outside signoff. With the 12.5 ps step every point locks, where the 50 ps step had missed lock_time at 4 of 6 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt, 1 GHz/V
+     - ss, 1 GHz/V
+     - ff, 1 GHz/V
+     - tt, 6 GHz/V
+     - ss, 6 GHz/V
+     - ff, 6 GHz/V
+   * - lock_time_us
+     - 0.571
+     - 0.381
+     - 0.631
+     - 0.066
+     - 0.041
+     - 0.061
+   * - freq_error_ppm
+     - 0.020
+     - 0.108
+     - 0.015
+     - 0.079
+     - 0.038
+     - 0.004
+   * - Worst per-cycle error, last 2 us (%)
+     - 0.003
+     - 0.002
+     - 0.004
+     - 0.018
+     - 0.013
+     - 0.035
+   * - Static phase offset (ps)
+     - -58
+     - -44
+     - -48
+     - -58
+     - -44
+     - -48
+   * - ref_spur_dbc
+     - -50.6
+     - -53.5
+     - -48.6
+     - -35.0
+     - -37.9
+     - -33.1
 
 7. Checks against ngspice and hand calculations
 ===============================================

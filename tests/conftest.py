@@ -120,7 +120,9 @@ def build_plan(folder, name, targets):
 
 @functools.lru_cache(maxsize=None)
 def design_of(name):
-    """Sized design of a shipped plan, shared by every test of the session."""
+    """Sized design of a shipped plan or else of a test case plan, shared by every test of the session."""
     from lagoon import devices, plan, sizing
-    return sizing.size(devices.load_switch_data(), devices.load_passive_data(),
-                       plan.load(ROOT / "plans" / f"{name}.toml"))
+    path = ROOT / "plans" / f"{name}.toml"
+    if not path.is_file():
+        path = CASES / "plans" / f"{name}.toml"
+    return sizing.size(devices.load_switch_data(), devices.load_passive_data(), plan.load(path))

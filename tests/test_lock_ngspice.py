@@ -2,6 +2,7 @@
 # test_lock_ngspice.py    Lock bench against the event model
 # ------------------------------------------------------------------------------
 import json
+import re
 
 import numpy
 import pytest
@@ -131,3 +132,52 @@ def test_settled_control_voltage_against_the_event_model(locked, name):
     print(f"{GAINS[name] / 1e9:g} GHz/V: settled VCTRL {predicted:.4f} V predicted, {simulated:.4f} V on the "
           f"schematic, static phase offset {results[name]['static_phase_offset_ps']:.1f} ps")
     assert predicted == pytest.approx(simulated, abs=5e-3)
+
+
+# ==============================================================================
+# Lock bench on the schematic at the top of the reference range
+# ==============================================================================
+REFERENCE_TOP   = 200e6
+TOP_RUN_US      = 4
+TOP_CYCLE_LIMIT = 0.05
+
+
+@pytest.fixture(scope="module")
+def plan_ref200(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lock_ref200")
+    name = "sweep_ref200"
+    return build_plan(folder, name, [f"build/{name}/netlist/charge_pump.spice",
+                                     f"build/{name}/netlist/loop_filter.spice", f"build/{name}/bench/lock.sp"])
+
+
+def tran_step(build):
+    lines = [line.split() for line in (build / "bench" / "lock.sp").read_text().splitlines()
+             if line.startswith("tran ")]
+    assert len(lines) == 1 and len(lines[0]) == 5
+    return float(lines[0][4])
+
+
+def test_step_follows_the_reference(plan_a, plan_ref200):
+    # 1/400 of the period, never over 50 ps
+    assert tran_step(plan_a[1]) == pytest.approx(50e-12, rel=1e-9)
+    assert tran_step(plan_ref200) == pytest.approx(12.5e-12, rel=1e-9)
+
+
+def test_per_cycle_error_at_a_200_mhz_reference(plan_ref200):
+    # The loop locks in under 0.1 us, so 4 us gives the last 2 us window after lock
+    build = plan_ref200
+    sizes = json.loads((build / "sizes.json").read_text())
+    assert sizes["plan"]["reference_hz"] == REFERENCE_TOP
+    bench, count = re.subn(r"(?m)^tran 50p 20u ", f"tran 50p {TOP_RUN_US}u ", (build / "bench" / "lock.sp").read_text())
+    assert count == 1
+    deck = header("lock bench on the schematic at 200 MHz", GAINS["high"]) + [
+        f".include {build / 'netlist' / 'charge_pump.spice'}", f".include {build / 'netlist' / 'loop_filter.spice'}",
+        bench]
+    run = build.parent.parent / "lock_ref200_high"
+    ngspice.run("\n".join(deck) + "\n", ["lock.txt"], folder=run, timeout=1800)
+    time, divided, *_ = measure.read_lock(run / "lock.txt")
+    edges = lock.edges_interpolated(time, divided)
+    worst = lock.worst_error_pct(edges, REFERENCE_TOP, end_s=float(time[-1]))
+    print(f"200 MHz reference, 6 GHz/V: worst per-cycle error {worst:.4f} % over the last 2 us, lock "
+          f"{lock.lock_time_us(edges, REFERENCE_TOP):.3f} us")
+    assert worst < TOP_CYCLE_LIMIT

@@ -131,6 +131,19 @@ def test_gain_that_is_not_one_positive_constant(tmp_path, gain, message):
         spur(tmp_path, time, ripple(time, 150e-6), gain)
 
 
+@pytest.mark.parametrize("spread, fails", [(0.9e-6, False), (1.1e-6, True)])
+def test_gain_spread_just_inside_and_just_past_the_tolerance(tmp_path, spread, fails):
+    # The simulator solves the gain node to about 1e-11 of its value
+    time = uneven_time()
+    gain = numpy.full(time.size, GAIN)
+    gain[time.size // 2] = GAIN * (1 + spread)
+    if fails:
+        with pytest.raises(measure.MeasureError, match="not one positive constant"):
+            spur(tmp_path, time, ripple(time, 150e-6), gain)
+    else:
+        assert spur(tmp_path, time, ripple(time, 150e-6), gain) == pytest.approx(closed_form(150e-6), abs=0.01)
+
+
 def test_record_without_the_gain_column(tmp_path):
     time = uneven_time()
     sizes = write(tmp_path, time, ripple(time, 150e-6))
