@@ -191,11 +191,13 @@ The current match bench runs each sweep from an operating point that it finds at
 6.1 Bench
 ---------
 
-The lock bench drives the extracted charge_pump and loop_filter from a phase detector of XSPICE digital models: two d_dff clocked by the reference and the divider, cleared through a d_and whose rising delay of 300 ps keeps both pumps on in every cycle, and dac_bridge outputs with 50 ps edges from 0 to vdd into UP, UPB, DN and DNB. The VCO and divider are one integrator of the divided phase against the reference, a behavioural current into a capacitor whose voltage is in cycles, with f = f_LO + Kvco (VCTRL - vdd/2). Because the integrator holds only the difference from the reference, its value stays small and the simulator's tolerances keep it exact. The reference and divider edges are the same steep smooth step at each whole phase, fed to the phase detector through adc_bridge. Both filter nodes start at the control voltage that puts the VCO 3 % below the LO, and the transient runs 20 us with steps of at most 50 ps.
+The lock bench drives the extracted charge_pump and loop_filter from a phase detector of XSPICE digital models: two d_dff clocked by the reference and the divider, cleared through a d_and whose rising delay of 300 ps keeps both pumps on in every cycle, and dac_bridge outputs with 50 ps edges from 0 to vdd into UP, UPB, DN and DNB. The VCO and divider are one integrator of the divided phase against the reference, a behavioural current into a capacitor whose voltage is in cycles, with f = f_LO + Kvco (VCTRL - vdd/2). Because the integrator holds only the difference from the reference, its value stays small and the simulator's tolerances keep it exact. The reference and divider edges are the same steep smooth step at each whole phase, fed to the phase detector through adc_bridge. Both filter nodes start at the control voltage that puts the VCO 3 % below the LO, and the transient runs 20 us with steps of at most 1/400 of the reference period and never over 50 ps: 50 ps at the shipped plans' 50 MHz, as before, and 12.5 ps at 200 MHz. The deck takes the reference from sizes.tcl and writes the step into the tran line. A behavioural source holds the VCO gain in Hz/V as a node voltage, and the deck writes it into the record beside VCTRL, so that the post step knows the gain that each run used.
 
 The post step finds each divider edge by interpolating the divided phase between time points, and takes lock_time_us and freq_error_ppm from the per-cycle divided frequency as Section 8 of the architecture defines them. It also prints the mean VCTRL over the last 2 us and the static phase offset, the mean time of the divider edge after the reference edge over the last 2 us. These two are figures, not rows.
 
-The phase detector sees each edge at the first time point past it, so its edges carry up to one step (50 ps) of timing noise, which appears as a per-cycle error of up to about 0.05 % at 6 GHz/V after lock (``miss:bench:lock_edge_jitter``). The divided phase that the figures are taken from is interpolated and carries none of it.
+ref_spur_dbc is 20 log10(Kvco A / (2 f_ref)), the narrowband FM sideband at the reference offset, as Section 4 of the architecture defines it. A is the amplitude of VCTRL at the reference frequency over the whole reference periods that end the run inside its last 2 us (100 periods at 50 MHz). The post step takes VCTRL as linear between the simulator's points, removes its mean over that window and integrates its product with the complex exponential exactly over each segment, so the uneven time points need no resampling. A record shorter than 2 us, one whose steps in the window are longer than 1/16 of the reference period, one without the gain column or with a gain that is not one positive constant, and a missing or garbled record each fail with a one-line message.
+
+The phase detector sees each edge at the first time point past it, so its edges carry up to one step (0.25 % of the reference period) of timing noise, which appears as a per-cycle error of up to about 0.05 % at 6 GHz/V after lock (``miss:bench:lock_edge_jitter``). The divided phase that the figures are taken from is interpolated and carries none of it. Before the step followed the reference, a plan at 200 MHz ran with the same 50 ps, 1 % of its period, and missed lock_time at 4 of 6 points; with 12.5 ps its schematic at 6 GHz/V locks in 0.05 us and its worst per-cycle error over the last 2 us of a 4 us run is 0.026 %. A comb of forced time points (breakpoints of a repeating pwl source, 1.25 ps apart within 125 ps of each reference edge) brought the same run to 0.001 %, but took 2.2 times as many points, and at the shipped plans' 50 MHz it would cost well over their present run time.
 
 6.2 Results
 -----------
@@ -246,12 +248,83 @@ The divider edge leads the reference edge by 62 to 96 ps at lock, which sets the
 
 .. image:: lock_a_tt.png
 
+The reference spur below comes from ``signoff run`` of pll-a and pll-b on 2026-12-22 at the commit that adds ref_spur_dbc, with the step of Section 6.1. At 6 GHz/V it misses the -50 dBc row at every corner of both plans, and it meets it at 1 GHz/V. Both runs end SIGNOFF OPEN on ``pll:spec:ref_spur*``; every other row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 15
+
+   * - ref_spur_dbc at tt / ss / ff
+     - 1 GHz/V
+     - 6 GHz/V
+     - Limit
+   * - Plan a
+     - -58.2 / -61.4 / -56.0
+     - -42.7 / -45.9 / -40.4
+     - at most -50
+   * - Plan b
+     - -55.6 / -58.7 / -53.6
+     - -40.0 / -43.2 / -38.0
+     - at most -50
+
 6.3 Event model against the bench
 ---------------------------------
 
 On the schematic of plan a at tt, the bench locks in 1.34 us at 1 GHz/V against the event model's 1.20 us, within the 15 % that the tests hold, and settles at 0.6000 V at both gains against 0.600 V. At 6 GHz/V it locks in 0.50 us against 0.36 us, 39 % apart (``miss:sizing:lock_time_fast``). The event model has an ideal pump and exact edges, while the bench has the transistor pump, its switching delays and the edge timing noise above. The extracted cells lock 1.8 to 2.1 times slower than the model at 1 GHz/V and 1.2 to 1.5 times at 6 GHz/V, which is not held by any test.
 
 The VCO and divider alone give the divided period of a fixed control voltage exactly (19.920319 ns at 1 GHz/V and 19.531250 ns at 6 GHz/V, 10 mV above vdd/2, against N / (f_LO + Kvco 0.01 V)), and a higher VCTRL gives a shorter period (``tests/test_lock_ngspice.py``).
+
+6.4 Reference at 200 MHz
+------------------------
+
+The sweep plan at the top of the reference range (``tests/cases/plans/sweep_ref200.toml``: RF 2.7 GHz, LO 2.4 GHz, N = 12) was sized, built and extracted, and its lock deck run through ngspice at each corner and gain for 4 us rather than 20 us, in run folders outside signoff. With the 12.5 ps step every point locks, where the 50 ps step had missed lock_time at 4 of 6 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt, 1 GHz/V
+     - ss, 1 GHz/V
+     - ff, 1 GHz/V
+     - tt, 6 GHz/V
+     - ss, 6 GHz/V
+     - ff, 6 GHz/V
+   * - lock_time_us
+     - 0.571
+     - 0.381
+     - 0.631
+     - 0.066
+     - 0.041
+     - 0.061
+   * - freq_error_ppm
+     - 0.020
+     - 0.108
+     - 0.015
+     - 0.079
+     - 0.038
+     - 0.004
+   * - Worst per-cycle error, last 2 us (%)
+     - 0.003
+     - 0.002
+     - 0.004
+     - 0.018
+     - 0.013
+     - 0.035
+   * - Static phase offset (ps)
+     - -58
+     - -44
+     - -48
+     - -58
+     - -44
+     - -48
+   * - ref_spur_dbc
+     - -50.6
+     - -53.5
+     - -48.6
+     - -35.0
+     - -37.9
+     - -33.1
 
 7. Checks against ngspice and hand calculations
 ===============================================
