@@ -23,6 +23,7 @@ MAGICRC        := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 EXTRACT_LOCK   := build/extract.lock
 SWEEP_PLANS    ?= $(sort $(basename $(notdir $(wildcard tests/cases/plans/sweep_*.toml))))
 SWEEP          := build/sweep
+SIGNOFF_FLAGS  ?=
 SWEEP_FILES_downconverter := $(addprefix $(BUILD)/,netlist/ring_mixer.spice netlist/polyphase_filter.spice \
                              netlist/downconverter.spice bench/conversion.sp bench/leakage.sp \
                              gds/ring_mixer.gds gds/polyphase_filter.gds gds/downconverter.gds)
@@ -142,7 +143,7 @@ sweep-plan:
 	fi; \
 	$(foreach config,$(CONFIGS),\
 	if $(MAKE) --no-print-directory PLAN=$(PLAN) $(SWEEP_FILES_$(config)) > $(SWEEP)/$(PLAN).$(config).build.log 2>&1; then \
-	    signoff run signoff/$(config).toml -D plan=$(PLAN) > $(SWEEP)/$(PLAN).$(config).log 2>&1; \
+	    signoff run signoff/$(config).toml -D plan=$(PLAN) $(SIGNOFF_FLAGS) > $(SWEEP)/$(PLAN).$(config).log 2>&1; \
 	    tail -n 1 $(SWEEP)/$(PLAN).$(config).log > $(SWEEP)/$(PLAN).$(config); \
 	    echo "sweep: $(PLAN) $(config) $$(cat $(SWEEP)/$(PLAN).$(config))"; \
 	else \

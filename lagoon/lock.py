@@ -223,43 +223,67 @@ def static_offset_ps(run, window_s=WINDOW_S):
 # ==============================================================================
 # Reference spur
 # ==============================================================================
-# The ripple is resampled on a grid this fine against the reference period
-SPUR_POINTS_PER_PERIOD = 400
+SPUR_POINTS_PERIOD = 16
 
 
-def ripple_amplitude(time_s, values, reference_hz, end_s=None, window_s=WINDOW_S):
-    """Amplitude of the component at the reference over whole reference periods ending at end_s."""
-    time, value = _samples(time_s, values)
+def spur_amplitude(time_s, vctrl, reference_hz, window_s=WINDOW_S):
+    """Amplitude of VCTRL at the reference over the whole reference periods that end the record inside the window.
+
+    VCTRL is taken as linear between the points, and its product with the
+    complex exponential is integrated exactly segment by segment, so uneven
+    time points need no resampling."""
+    time, vctrl = _samples(time_s, vctrl)
     reference = _reference(reference_hz)
-    end = float(time[-1]) if end_s is None else float(end_s)
-    periods = math.floor(window_s * reference + 1e-9)
+    end = float(time[-1])
+    if end - time[0] < window_s * (1 - 1e-9):
+        raise LockError(f"the record covers {(end - time[0]) * 1e6:.4g} us, less than the "
+                        f"{window_s * 1e6:g} us spur window")
+    periods = math.floor(window_s * reference * (1 + 1e-9))
     if periods < 1:
-        raise LockError(f"a window of {window_s * 1e9:g} ns holds no whole reference period")
+        raise LockError(f"the {window_s * 1e6:g} us spur window holds no whole reference period")
     start = end - periods / reference
-    if time[0] > start + 1e-15 or end > time[-1] + 1e-15:
-        raise LockError(f"the record runs {time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us, shorter than "
-                        f"{periods} reference periods ending at {end * 1e6:.4g} us")
-    count = periods * SPUR_POINTS_PER_PERIOD
-    grid = start + (numpy.arange(count) + 0.5) * (end - start) / count
-    sampled = numpy.interp(grid, time, value)
-    component = numpy.mean((sampled - sampled.mean()) * numpy.exp(-2j * math.pi * reference * grid))
-    return 2.0 * abs(component)
+
+    # Window with its first point interpolated
+    inside = time > start
+    times = numpy.concatenate([[start], time[inside]])
+    values = numpy.concatenate([[numpy.interp(start, time, vctrl)], vctrl[inside]])
+    steps = numpy.diff(times)
+    if steps.max() > 1.0 / (SPUR_POINTS_PERIOD * reference):
+        raise LockError(f"a time step of {steps.max() * 1e12:.4g} ps in the spur window is longer than "
+                        f"1/{SPUR_POINTS_PERIOD} of the reference period")
+
+    # Exact integrals of the linear segments
+    span = times[-1] - times[0]
+    values = values - numpy.sum(steps * (values[:-1] + values[1:]) / 2.0) / span
+    omega = 2.0 * math.pi * reference
+    turns = numpy.exp(-1j * omega * (times - start))
+    slopes = numpy.diff(values) / steps
+    turn_changes = -2j * numpy.sin(omega * steps / 2.0) * numpy.exp(-1j * omega * steps / 2.0) * turns[:-1]
+    integral = (1j * (values[-1] * turns[-1] - values[0] * turns[0]) / omega
+                + numpy.sum(slopes * turn_changes) / omega ** 2)
+    return 2.0 * abs(integral) / span
 
 
-def spur_dbc(kvco_hz_per_v, amplitude_v, reference_hz):
-    """Narrowband FM sideband at the reference offset, 20 log10 of Kvco A / (2 f_ref)."""
-    kvco = _number("VCO gain", kvco_hz_per_v, 0.0, strict=True)
+def spur_dbc(amplitude_v, kvco_hz_per_v, reference_hz):
+    """Narrowband FM sideband at the reference offset, 20 log10(Kvco A / (2 f_ref))."""
     amplitude = _number("ripple amplitude", amplitude_v, 0.0, strict=True)
+    kvco = _number("VCO gain", kvco_hz_per_v, 0.0, strict=True)
     return 20.0 * math.log10(kvco * amplitude / (2.0 * _reference(reference_hz)))
+
+
+# The model's pump pulses last 0.1 to 0.3 ns, so VCTRL is taken on a 20 ps
+# grid at 50 MHz and at every event, where its slope changes.
+MODEL_POINTS_PERIOD = 1000
 
 
 def predicted_spur_dbc(run, window_s=WINDOW_S):
     """Reference spur of an event-model run, from VCTRL over the last whole periods."""
-    period = 1.0 / run.reference_hz
-    periods = math.floor(window_s * run.reference_hz + 1e-9)
-    time = numpy.linspace(run.run_s - periods * period, run.run_s, periods * SPUR_POINTS_PER_PERIOD * 4 + 1)
-    return spur_dbc(run.kvco_hz_per_v, ripple_amplitude(time, vctrl_at(run, time), run.reference_hz,
-                                                        run.run_s, window_s), run.reference_hz)
+    start = run.run_s - window_s
+    grid = numpy.linspace(start, run.run_s, math.ceil(window_s * run.reference_hz) * MODEL_POINTS_PERIOD + 1)
+    events = run.starts_s[(run.starts_s > start) & (run.starts_s < run.run_s)]
+    time = numpy.unique(numpy.concatenate([grid, events]))
+    return spur_dbc(spur_amplitude(time, vctrl_at(run, time), run.reference_hz, window_s), run.kvco_hz_per_v,
+                    run.reference_hz)
 
 
 def _samples(time_s, values):

@@ -211,7 +211,6 @@ def current_match(folder, sizes_path):
 LOCK_MIN_POINTS    = 1000
 LOCK_COLUMNS       = 8
 GAIN_SPREAD        = 1e-6
-SPUR_POINTS_PERIOD = 16
 
 
 def read_lock(path):
@@ -268,41 +267,11 @@ def lock_figures(time, divided, offset, vctrl, reference_hz):
 
 
 def spur_amplitude(time, vctrl, reference_hz, window_s=lock.WINDOW_S):
-    """Amplitude of VCTRL at the reference over the whole reference periods that end the run inside the window.
-
-    VCTRL is taken as linear between the simulator's points, and its product
-    with the complex exponential is integrated exactly segment by segment, so
-    uneven time points need no resampling."""
-    time = numpy.asarray(time, dtype=float)
-    vctrl = numpy.asarray(vctrl, dtype=float)
-    end = float(time[-1])
-    if end - time[0] < window_s * (1 - 1e-9):
-        raise MeasureError(f"the record covers {(end - time[0]) * 1e6:.4g} us, less than the "
-                           f"{window_s * 1e6:g} us spur window")
-    periods = math.floor(window_s * reference_hz * (1 + 1e-9))
-    if periods < 1:
-        raise MeasureError(f"the {window_s * 1e6:g} us spur window holds no whole reference period")
-    start = end - periods / reference_hz
-
-    # Window with its first point interpolated
-    inside = time > start
-    times = numpy.concatenate([[start], time[inside]])
-    values = numpy.concatenate([[numpy.interp(start, time, vctrl)], vctrl[inside]])
-    steps = numpy.diff(times)
-    if steps.max() > 1.0 / (SPUR_POINTS_PERIOD * reference_hz):
-        raise MeasureError(f"a time step of {steps.max() * 1e12:.4g} ps in the spur window is longer than "
-                           f"1/{SPUR_POINTS_PERIOD} of the reference period")
-
-    # Exact integrals of the linear segments
-    span = times[-1] - times[0]
-    values = values - numpy.sum(steps * (values[:-1] + values[1:]) / 2.0) / span
-    omega = 2.0 * math.pi * reference_hz
-    turns = numpy.exp(-1j * omega * (times - start))
-    slopes = numpy.diff(values) / steps
-    turn_changes = -2j * numpy.sin(omega * steps / 2.0) * numpy.exp(-1j * omega * steps / 2.0) * turns[:-1]
-    integral = (1j * (values[-1] * turns[-1] - values[0] * turns[0]) / omega
-                + numpy.sum(slopes * turn_changes) / omega ** 2)
-    return 2.0 * abs(integral) / span
+    """Amplitude of VCTRL at the reference over the whole periods that end the run inside the window."""
+    try:
+        return lock.spur_amplitude(time, vctrl, reference_hz, window_s)
+    except lock.LockError as error:
+        raise MeasureError(str(error)) from None
 
 
 def spur_dbc(amplitude_v, gain_hz_per_v, reference_hz):

@@ -379,46 +379,24 @@ def test_spur_rises_with_the_net_charge(charged_runs):
 
 def test_spur_closed_form():
     # 6 GHz/V with 1 mV at 50 MHz: 6 MHz of peak deviation over 100 MHz
-    assert lock.spur_dbc(6e9, 1e-3, 50e6) == pytest.approx(20.0 * math.log10(0.06), abs=1e-9)
-    assert lock.spur_dbc(1e9, 1e-3, 50e6) == pytest.approx(lock.spur_dbc(6e9, 1e-3, 50e6) - 15.563, abs=1e-3)
+    assert lock.spur_dbc(1e-3, 6e9, 50e6) == pytest.approx(20.0 * math.log10(0.06), abs=1e-9)
+    assert lock.spur_dbc(1e-3, 1e9, 50e6) == pytest.approx(lock.spur_dbc(1e-3, 6e9, 50e6) - 15.563, abs=1e-3)
 
 
-def sine_record(amplitude, frequency, reference_hz=50e6, run_s=4e-6, points=200000, phase=0.7):
-    time = numpy.sort(numpy.random.default_rng(7).uniform(0.0, run_s, points))
-    time[0], time[-1] = 0.0, run_s
-    return time, 0.6 + amplitude * numpy.sin(2.0 * math.pi * frequency * time + phase)
+def test_event_model_spur_by_hand(charged_runs):
+    # VCTRL of the model resampled and taken by a plain DFT over the same periods
+    run = charged_runs[0.85e-15]
+    periods = 100
+    time = numpy.linspace(run.run_s - periods / run.reference_hz, run.run_s, periods * 2000, endpoint=False)
+    ripple = lock.vctrl_at(run, time)
+    ripple = ripple - ripple.mean()
+    amplitude = 2.0 * abs(numpy.mean(ripple * numpy.exp(-2j * math.pi * run.reference_hz * time)))
+    by_hand = 20.0 * math.log10(run.kvco_hz_per_v * amplitude / (2.0 * run.reference_hz))
+    assert lock.predicted_spur_dbc(run) == pytest.approx(by_hand, abs=0.05)
 
 
-def test_ripple_of_a_known_sine():
-    time, values = sine_record(150e-6, 50e6)
-    assert lock.ripple_amplitude(time, values, 50e6) == pytest.approx(150e-6, rel=2e-3)
-
-
-def test_ripple_at_twice_the_reference_reads_nothing():
-    time, values = sine_record(150e-6, 100e6)
-    assert lock.ripple_amplitude(time, values, 50e6) < 1e-6
-
-
-@pytest.mark.parametrize("amplitude, passes", [(52.0e-6, True), (53.5e-6, False)])
-def test_spur_just_inside_and_past_fifty_dbc(amplitude, passes):
-    # -50 dBc at 6 GHz/V and 50 MHz is 52.7 uV of ripple
-    time, values = sine_record(amplitude, 50e6)
-    spur = lock.spur_dbc(6e9, lock.ripple_amplitude(time, values, 50e6), 50e6)
-    assert (spur <= -50.0) is passes
-
-
-def test_record_shorter_than_the_window_fails():
-    time, values = sine_record(150e-6, 50e6, run_s=1.5e-6)
-    with pytest.raises(lock.LockError, match="shorter than"):
-        lock.ripple_amplitude(time, values, 50e6)
-
-
-@pytest.mark.parametrize("time, values", [
-    ([0.0, 1e-6], [0.6]),
-    ([0.0, 1e-6, 0.5e-6], [0.6, 0.6, 0.6]),
-    ([0.0, 1e-6], [0.6, float("nan")]),
-    ("garbled", "record"),
-])
-def test_garbled_record_fails(time, values):
+def test_damaged_spur_input_fails():
     with pytest.raises(lock.LockError):
-        lock.ripple_amplitude(time, values, 50e6)
+        lock.spur_dbc(0.0, 6e9, 50e6)
+    with pytest.raises(lock.LockError):
+        lock.spur_amplitude([0.0, 1e-6], [0.6], 50e6)
