@@ -76,6 +76,14 @@ def test_block_outside_the_box_states_its_miss(corner_build):
         assert float(tool_miss[2]) == pytest.approx(float(generator_miss[2]), abs=0.01)
 
 
+def test_block_outside_the_box_is_a_listed_miss(corner_build):
+    description, _, _, _ = corner_build
+    if description["downconverter"]["if_routes"]["fits_box"]:
+        return
+    pending = (ROOT / "signoff" / "pending").read_text().split()
+    assert f"miss:layout:box_{description['plan']['name']}" in pending
+
+
 # ==============================================================================
 # Outline comparison
 # ==============================================================================
