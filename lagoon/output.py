@@ -170,6 +170,7 @@ def pump_section(loop_design):
         "source_length_um":        {"n": sources.n_length_um, "p": sources.p_length_um},
         "devices":                 sizes.devices,
         "bias":                    sizes.bias,
+        "capacitor":               {"ccomp": sizes.capacitor},
         "gate_area_um2":           round(sizes.gate_area_um2, 1),
         "currents_tried":          {f"{current * 1e6:g} uA": reason for current, reason in loop_design.tried.items()},
         "predicted": {
@@ -262,7 +263,7 @@ def _pump_rows(description):
     for group, entry in pump_sizes["devices"].items():
         rows += [(f"cp_{group}_width", entry["width_um"], "u"), (f"cp_{group}_length", entry["length_um"], "u"),
                  (f"cp_{group}_fingers", entry["fingers"], "")]
-    for name, entry in pump_sizes["bias"].items():
+    for name, entry in (*pump_sizes["bias"].items(), *pump_sizes["capacitor"].items()):
         rows += [(f"cp_{name}_width", entry["width_um"], "u"), (f"cp_{name}_length", entry["length_um"], "u")]
     rows += [("cp_iref", f"{pump_sizes['current_a']:.6g}", ""),
              ("lf_r_width", loop_filter["r_width_um"], "u"), ("lf_r_length", loop_filter["r_length_um"], "u"),

@@ -20,11 +20,27 @@ MISMATCH_TARGET_PCT  = 1.5
 LEAKAGE_TARGET       = 1e-3
 MISMATCH_SAMPLES     = 40
 MISMATCH_SEED        = 20261
-TAIL_LENGTH_UM       = 1.0
-PAIR_UM_PER_A        = 0.8e6
-PAIR_LENGTH_UM       = 0.5
-LOAD_UM_PER_A        = 0.4e6
-LOAD_LENGTH_UM       = 0.5
+
+# ==============================================================================
+# Dump follower: width per ampere of pump current and length of each group
+# ==============================================================================
+# Both input pairs sum into one nMOS mirror, whose output drives a common
+# source nMOS against a pMOS source on DUMP.  The bias devices are 1 um long
+# against the pump's longer sources, so their widths were set from ngspice
+# runs at every corner, not from the sources' ratio.
+FOLLOWER = {
+    "pair":    (0.4e6,  0.5),
+    "ppair":   (0.8e6,  0.5),
+    "ntail":   (0.3e6,  1.0),
+    "ptail":   (0.45e6, 1.0),
+    "mirror":  (0.2e6,  1.0),
+    "load":    (0.2e6,  0.5),
+    "nout":    (1.6e6,  0.5),
+    "pout":    (3.4e6,  1.0),
+}
+FOLLOWER_COUNTS      = {"pair": 2, "ppair": 2, "ntail": 1, "ptail": 1, "mirror": 4, "load": 2, "nout": 1, "pout": 1}
+# Miller capacitor from DRIVE to DUMP, a cap_cmim square of fixed side
+COMPENSATION_SIDE_UM = 16.0
 
 
 class PumpError(Exception):
@@ -226,6 +242,7 @@ class PumpSizes:
     leakage_fraction: float
     devices: dict = field(default_factory=dict)
     bias: dict = field(default_factory=dict)
+    capacitor: dict = field(default_factory=dict)
     searched: int = 0
 
     @property
@@ -267,15 +284,14 @@ def device_table(data, sources, current_a):
     table = {
         "nsrc":    geometry(data, sources.n_ratio * sources.n_length_um * scale, sources.n_length_um),
         "ncas":    geometry(data, data.cascode_ratio["n"] * data.cascode_length_um * scale, data.cascode_length_um),
-        "ntail":   geometry(data, 2.0 * sources.n_ratio * TAIL_LENGTH_UM * scale, TAIL_LENGTH_UM),
         "psrc":    geometry(data, sources.p_ratio * sources.p_length_um * scale, sources.p_length_um),
         "pcas":    geometry(data, data.cascode_ratio["p"] * data.cascode_length_um * scale, data.cascode_length_um),
         "nswitch": geometry(data, data.switch_um_per_a * current_a, data.switch_length_um),
         "pswitch": geometry(data, data.switch_um_per_a * current_a, data.switch_length_um),
-        "pair":    geometry(data, PAIR_UM_PER_A * current_a, PAIR_LENGTH_UM),
-        "load":    geometry(data, LOAD_UM_PER_A * current_a, LOAD_LENGTH_UM),
     }
-    counts = {"nsrc": 3, "ncas": 3, "ntail": 1, "psrc": 2, "pcas": 2, "nswitch": 2, "pswitch": 2, "pair": 2, "load": 2}
+    for name, (um_per_a, length_um) in FOLLOWER.items():
+        table[name] = geometry(data, um_per_a * current_a, length_um)
+    counts = dict(FOLLOWER_COUNTS, nsrc=3, ncas=3, psrc=2, pcas=2, nswitch=2, pswitch=2)
     for name, entry in table.items():
         entry["count"] = counts[name]
     return table
@@ -289,6 +305,11 @@ def bias_resistors(data, passive, current_a):
         resistors[name] = {"width_um": stacks.BIAS_WIDTH_UM, "length_um": length, "ohm": ohm,
                            "ohm_drawn": passive.rppd_resistance(stacks.BIAS_WIDTH_UM, length, "tt")}
     return resistors
+
+
+def compensation(passive):
+    side = COMPENSATION_SIDE_UM
+    return {"width_um": side, "length_um": side, "f": passive.cmim_capacitance(side, side, "tt")}
 
 
 def candidates(data):
@@ -323,4 +344,5 @@ def size(data, passive, current_a, choices=None):
                       samples_pct(data, sources, current_a, draws), leakage, searched=count)
     sizes.devices = device_table(data, sources, current_a)
     sizes.bias = bias_resistors(data, passive, current_a)
+    sizes.capacitor = compensation(passive)
     return sizes

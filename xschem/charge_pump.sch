@@ -112,42 +112,6 @@ C {lab_pin.sym} 1220 -230 0 1 {name=l29 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 1220 -170 0 1 {name=l30 sig_type=std_logic lab=DNX}
 C {lab_pin.sym} 1220 -200 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 -200 0 0 {name=l32 sig_type=std_logic lab=DNB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MN9
-l="tcleval($\{cp_pair_length\}u)"
-w="tcleval($\{cp_pair_width\}u)"
-ng="tcleval($cp_pair_fingers)"
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -230 0 1 {name=l33 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 1520 -170 0 1 {name=l34 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1520 -200 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 -200 0 0 {name=l36 sig_type=std_logic lab=OUT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MN10
-l="tcleval($\{cp_pair_length\}u)"
-w="tcleval($\{cp_pair_width\}u)"
-ng="tcleval($cp_pair_fingers)"
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 -230 0 1 {name=l37 sig_type=std_logic lab=DUMP}
-C {lab_pin.sym} 1820 -170 0 1 {name=l38 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1820 -200 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1780 -200 0 0 {name=l40 sig_type=std_logic lab=DUMP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 0 0 0 {name=MN11
-l="tcleval($\{cp_ntail_length\}u)"
-w="tcleval($\{cp_ntail_width\}u)"
-ng="tcleval($cp_ntail_fingers)"
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1670 -30 0 1 {name=l41 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1670 30 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1670 0 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1630 0 0 0 {name=l44 sig_type=std_logic lab=NBIAS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MP1
 l="tcleval($\{cp_psrc_length\}u)"
 w="tcleval($\{cp_psrc_width\}u)"
@@ -220,30 +184,6 @@ C {lab_pin.sym} 1220 -530 0 1 {name=l65 sig_type=std_logic lab=UPX}
 C {lab_pin.sym} 1220 -470 0 1 {name=l66 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 1220 -500 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -500 0 0 {name=l68 sig_type=std_logic lab=UP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MP7
-l="tcleval($\{cp_load_length\}u)"
-w="tcleval($\{cp_load_width\}u)"
-ng="tcleval($cp_load_fingers)"
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -730 0 1 {name=l69 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 -670 0 1 {name=l70 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 1520 -700 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 -700 0 0 {name=l72 sig_type=std_logic lab=OA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -700 0 0 {name=MP8
-l="tcleval($\{cp_load_length\}u)"
-w="tcleval($\{cp_load_width\}u)"
-ng="tcleval($cp_load_fingers)"
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 -730 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 -670 0 1 {name=l74 sig_type=std_logic lab=DUMP}
-C {lab_pin.sym} 1820 -700 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1780 -700 0 0 {name=l76 sig_type=std_logic lab=OA}
 C {sg13g2_pr/rppd.sym} -300 -100 0 0 {name=RBN
 w="tcleval($\{cp_nbias_width\}u)"
 l="tcleval($\{cp_nbias_length\}u)"
@@ -266,3 +206,180 @@ m=1
 }
 C {lab_pin.sym} -300 -630 0 0 {name=l79 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} -300 -570 0 0 {name=l80 sig_type=std_logic lab=PCAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MN9
+l="tcleval($\{cp_pair_length\}u)"
+w="tcleval($\{cp_pair_width\}u)"
+ng="tcleval($cp_pair_fingers)"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -230 0 1 {name=l82 sig_type=std_logic lab=FOLD1}
+C {lab_pin.sym} 1520 -170 0 1 {name=l83 sig_type=std_logic lab=NTAIL}
+C {lab_pin.sym} 1520 -200 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 -200 0 0 {name=l85 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MN10
+l="tcleval($\{cp_pair_length\}u)"
+w="tcleval($\{cp_pair_width\}u)"
+ng="tcleval($cp_pair_fingers)"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -230 0 1 {name=l86 sig_type=std_logic lab=FOLD2}
+C {lab_pin.sym} 1820 -170 0 1 {name=l87 sig_type=std_logic lab=NTAIL}
+C {lab_pin.sym} 1820 -200 0 1 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 -200 0 0 {name=l89 sig_type=std_logic lab=DUMP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 0 0 0 {name=MN11
+l="tcleval($\{cp_ntail_length\}u)"
+w="tcleval($\{cp_ntail_width\}u)"
+ng="tcleval($cp_ntail_fingers)"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1670 -30 0 1 {name=l90 sig_type=std_logic lab=NTAIL}
+C {lab_pin.sym} 1670 30 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1670 0 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1630 0 0 0 {name=l93 sig_type=std_logic lab=NBIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MN12
+l="tcleval($\{cp_load_length\}u)"
+w="tcleval($\{cp_load_width\}u)"
+ng="tcleval($cp_load_fingers)"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -30 0 1 {name=l94 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 2120 30 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 0 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2080 0 0 0 {name=l97 sig_type=std_logic lab=MIRROR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MN13
+l="tcleval($\{cp_load_length\}u)"
+w="tcleval($\{cp_load_width\}u)"
+ng="tcleval($cp_load_fingers)"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -30 0 1 {name=l98 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 2420 30 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 0 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 0 0 0 {name=l101 sig_type=std_logic lab=MIRROR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MN14
+l="tcleval($\{cp_nout_length\}u)"
+w="tcleval($\{cp_nout_width\}u)"
+ng="tcleval($cp_nout_fingers)"
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -30 0 1 {name=l102 sig_type=std_logic lab=DUMP}
+C {lab_pin.sym} 2720 30 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 0 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2680 0 0 0 {name=l105 sig_type=std_logic lab=DRIVE}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -500 0 0 {name=MP7
+l="tcleval($\{cp_ppair_length\}u)"
+w="tcleval($\{cp_ppair_width\}u)"
+ng="tcleval($cp_ppair_fingers)"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -530 0 1 {name=l106 sig_type=std_logic lab=PTAIL}
+C {lab_pin.sym} 2120 -470 0 1 {name=l107 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 2120 -500 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 -500 0 0 {name=l109 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -500 0 0 {name=MP8
+l="tcleval($\{cp_ppair_length\}u)"
+w="tcleval($\{cp_ppair_width\}u)"
+ng="tcleval($cp_ppair_fingers)"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -530 0 1 {name=l110 sig_type=std_logic lab=PTAIL}
+C {lab_pin.sym} 2420 -470 0 1 {name=l111 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 2420 -500 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 -500 0 0 {name=l113 sig_type=std_logic lab=DUMP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -700 0 0 {name=MP9
+l="tcleval($\{cp_ptail_length\}u)"
+w="tcleval($\{cp_ptail_width\}u)"
+ng="tcleval($cp_ptail_fingers)"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2270 -730 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2270 -670 0 1 {name=l115 sig_type=std_logic lab=PTAIL}
+C {lab_pin.sym} 2270 -700 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2230 -700 0 0 {name=l117 sig_type=std_logic lab=PBIAS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MP10
+l="tcleval($\{cp_mirror_length\}u)"
+w="tcleval($\{cp_mirror_width\}u)"
+ng="tcleval($cp_mirror_fingers)"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -730 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 -670 0 1 {name=l119 sig_type=std_logic lab=FOLD1}
+C {lab_pin.sym} 1520 -700 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 -700 0 0 {name=l121 sig_type=std_logic lab=FOLD1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -700 0 0 {name=MP11
+l="tcleval($\{cp_mirror_length\}u)"
+w="tcleval($\{cp_mirror_width\}u)"
+ng="tcleval($cp_mirror_fingers)"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -730 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -670 0 1 {name=l123 sig_type=std_logic lab=FOLD2}
+C {lab_pin.sym} 1820 -700 0 1 {name=l124 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 -700 0 0 {name=l125 sig_type=std_logic lab=FOLD2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -500 0 0 {name=MP12
+l="tcleval($\{cp_mirror_length\}u)"
+w="tcleval($\{cp_mirror_width\}u)"
+ng="tcleval($cp_mirror_fingers)"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -530 0 1 {name=l126 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 -470 0 1 {name=l127 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 1520 -500 0 1 {name=l128 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 -500 0 0 {name=l129 sig_type=std_logic lab=FOLD1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -500 0 0 {name=MP13
+l="tcleval($\{cp_mirror_length\}u)"
+w="tcleval($\{cp_mirror_width\}u)"
+ng="tcleval($cp_mirror_fingers)"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -530 0 1 {name=l130 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -470 0 1 {name=l131 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 1820 -500 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 -500 0 0 {name=l133 sig_type=std_logic lab=FOLD2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -700 0 0 {name=MP14
+l="tcleval($\{cp_pout_length\}u)"
+w="tcleval($\{cp_pout_width\}u)"
+ng="tcleval($cp_pout_fingers)"
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -730 0 1 {name=l134 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2720 -670 0 1 {name=l135 sig_type=std_logic lab=DUMP}
+C {lab_pin.sym} 2720 -700 0 1 {name=l136 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2680 -700 0 0 {name=l137 sig_type=std_logic lab=PBIAS}
+C {sg13g2_pr/cap_cmim.sym} 3000 -300 0 0 {name=CC
+model=cap_cmim
+w="tcleval($\{cp_ccomp_width\}u)"
+l="tcleval($\{cp_ccomp_length\}u)"
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3000 -330 0 0 {name=l138 sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 3000 -270 0 0 {name=l139 sig_type=std_logic lab=DUMP}
