@@ -198,11 +198,38 @@ def match(up_fraction, up_current, down_fraction, down_current, sized_a):
     }
 
 
+def read_dump(path, fraction):
+    """DUMP and OUT in volts over the current sweep's grid, from a wrdata file of the same sweep."""
+    path = Path(path)
+    table = read_table(path, "dump")
+    if table.shape[1] != 4:
+        raise MeasureError(f"{path}: {table.shape[1]} columns, 4 expected (DUMP and OUT over the sweep)")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    if table.shape[0] != fraction.size or not numpy.allclose(table[:, 0], fraction, atol=1e-9) \
+            or not numpy.array_equal(table[:, 0], table[:, 2]):
+        raise MeasureError(f"{path}: not on the grid of its current sweep")
+    return table[:, 1], table[:, 3]
+
+
+def dump_offset_mv(sweeps):
+    """Largest |V(DUMP) - V(OUT)| in mV over the window, of (fraction, DUMP, OUT) sweeps."""
+    worst = 0.0
+    for fraction, dump, out in sweeps:
+        inside = (fraction >= WINDOW_FRACTIONS[0] - 1e-9) & (fraction <= WINDOW_FRACTIONS[1] + 1e-9)
+        worst = max(worst, float(numpy.abs(dump[inside] - out[inside]).max()))
+    return 1e3 * worst
+
+
 def current_match(folder, sizes_path):
     folder = Path(folder)
     up_fraction, up_current = read_sweep(folder / "up.txt")
     down_fraction, down_current = read_sweep(folder / "down.txt")
-    return match(up_fraction, up_current, down_fraction, down_current, sized_current(sizes_path))
+    figures = match(up_fraction, up_current, down_fraction, down_current, sized_current(sizes_path))
+    sweeps = [(fraction, *read_dump(folder / name, fraction))
+              for fraction, name in ((up_fraction, "dump_up.txt"), (down_fraction, "dump_down.txt"))]
+    figures["dump_offset_mv"] = dump_offset_mv(sweeps)
+    return figures
 
 
 # ==============================================================================

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ------------------------------------------------------------------------------
-* current_match.sch    Charge pump UP and DN current over the window
+* current_match.sch    Charge pump currents and DUMP over the window
 * ------------------------------------------------------------------------------
 }
 G {}
@@ -54,14 +54,18 @@ value=".param up_on = 1
 .param dn_on = 0
 * An ideal IREF can drive the first operating point of a sweep to a
 * non-physical solution, so IREF starts near its working level.
-.nodeset v(iref) = 0.45"}
+.nodeset v(iref) = 0.45
+* The ammeter's own save line would drop every other vector
+.save i(vmeas) v(x1.dump) v(out)"}
 C {code_shown.sym} 420 -180 0 0 {name=CONTROL only_toplevel=true
 value=".control
 dc vfrac 0.25 0.75 0.005
 wrdata up.txt i(vmeas)
+wrdata dump_up.txt v(x1.dump) v(out)
 alterparam up_on = 0
 alterparam dn_on = 1
 reset
 dc vfrac 0.25 0.75 0.005
 wrdata down.txt i(vmeas)
+wrdata dump_down.txt v(x1.dump) v(out)
 .endc"}
