@@ -29,16 +29,18 @@ MISMATCH_SEED        = 20261
 # against the pump's longer sources, so their widths were set from ngspice
 # runs at every corner, not from the sources' ratio.
 FOLLOWER = {
-    "pair":    (0.4e6,  0.5),
-    "ppair":   (0.8e6,  0.5),
-    "ntail":   (0.3e6,  1.0),
-    "ptail":   (0.45e6, 1.0),
-    "mirror":  (0.2e6,  1.0),
-    "load":    (0.2e6,  0.5),
-    "nout":    (1.6e6,  0.5),
-    "pout":    (3.4e6,  1.0),
+    "pair":        (0.4e6,  0.5),
+    "ppair":       (0.8e6,  0.5),
+    "ntail":       (0.3e6,  1.0),
+    "ptail":       (0.45e6, 1.0),
+    "outmirror":   (0.2e6,  1.0),
+    "dumpmirror":  (0.2e6,  1.0),
+    "load":        (0.2e6,  0.5),
+    "nout":        (1.6e6,  0.5),
+    "pout":        (3.4e6,  1.0),
 }
-FOLLOWER_COUNTS      = {"pair": 2, "ppair": 2, "ntail": 1, "ptail": 1, "mirror": 4, "load": 2, "nout": 1, "pout": 1}
+FOLLOWER_COUNTS = {"pair": 2, "ppair": 2, "ntail": 1, "ptail": 1, "outmirror": 2, "dumpmirror": 2, "load": 2,
+                   "nout": 1, "pout": 1}
 # Miller capacitor from DRIVE to DUMP, a cap_cmim square of fixed side
 COMPENSATION_SIDE_UM = 16.0
 

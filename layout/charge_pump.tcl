@@ -9,12 +9,12 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # ==============================================================================
 # Sizes
 # ==============================================================================
-set groups {nsrc ncas ntail psrc pcas nswitch pswitch pair load}
+set groups {nsrc ncas psrc pcas nswitch pswitch pair ppair ntail ptail outmirror dumpmirror load nout pout}
 set size_names {}
 foreach group $groups {
     lappend size_names cp_${group}_width cp_${group}_length cp_${group}_fingers
 }
-lappend size_names cp_nbias_width cp_nbias_length cp_pbias_width cp_pbias_length
+lappend size_names cp_nbias_width cp_nbias_length cp_pbias_width cp_pbias_length cp_ccomp_width cp_ccomp_length
 read_sizes charge_pump.tcl $size_names
 
 proc snap {value} {
@@ -35,6 +35,17 @@ foreach resistor {nbias pbias} {
     set resistor_width($resistor)  [snap [set sizes::cp_${resistor}_width]]
     set resistor_length($resistor) [snap [set sizes::cp_${resistor}_length]]
 }
+
+# The kit's cap_cmim generator draws 2 to 30 um a side.
+foreach name {cp_ccomp_width cp_ccomp_length} {
+    set value [set sizes::$name]
+    if {![string is double -strict $value] || $value < 2.0 || $value > 30.0} {
+        puts stderr "charge_pump.tcl: $name must lie between 2.0 and 30.0 um, not $value"
+        exit 1
+    }
+}
+set capacitor_width  [snap $sizes::cp_ccomp_width]
+set capacitor_length [snap $sizes::cp_ccomp_length]
 
 # Fingers wider than max_unit are split and those under min_unit merged.
 # A unit of at least 1 um keeps the 10 nm rounding of its width under 0.5 %
@@ -62,43 +73,67 @@ set stack_half    0.3
 set stack_pitch   10.0
 set pin_length    2.0
 
+# Compensation capacitor: Metal5 frame past the MIM, top plate lead and the
+# gap from its Metal5 pad to the frame
+set frame_reach   0.6
+set lead_half     0.82
+set pad_half      0.5
+set pad_gap       0.6
+
 # ==============================================================================
 # Circuit
 # ==============================================================================
 # Arrays: group, type, order, folding
 set arrays {
-    nsrc     n  interleave  fold
-    ncas     n  interleave  fold
-    ntail    n  interleave  single
-    nswitch  n  side        single
-    pair     n  interleave  single
-    psrc     p  interleave  fold
-    pcas     p  interleave  fold
-    pswitch  p  side        single
-    load     p  interleave  single
+    nsrc        n  interleave  fold
+    ncas        n  interleave  fold
+    nswitch     n  side        single
+    pair        n  interleave  single
+    ntail       n  interleave  single
+    load        n  interleave  single
+    nout        n  interleave  single
+    psrc        p  interleave  fold
+    pcas        p  interleave  fold
+    pswitch     p  side        single
+    ppair       p  interleave  single
+    ptail       p  interleave  single
+    outmirror   p  interleave  single
+    dumpmirror  p  interleave  single
+    pout        p  interleave  single
 }
 
-# Devices: name, group, gate, drain, source, side of the gate line
+# Devices: name, group, gate, drain, source, side of the gate line.  A
+# group with a rail source keeps one gate net, on the drain side, because
+# the rail straps run on the source side.
 set devices {
-    MN1   nsrc     NBIAS  NX     VSS   drain
-    MN3   nsrc     NBIAS  NZ     VSS   drain
-    MN5   nsrc     NBIAS  NY     VSS   drain
-    MN2   ncas     IREF   NBIAS  NX    drain
-    MN4   ncas     IREF   DNX    NZ    drain
-    MN6   ncas     IREF   PCAS   NY    drain
-    MN11  ntail    NBIAS  TAIL   VSS   drain
-    MN7   nswitch  DN     OUT    DNX   source
-    MN8   nswitch  DNB    DUMP   DNX   source
-    MN9   pair     OUT    OA     TAIL  drain
-    MN10  pair     DUMP   DUMP   TAIL  source
-    MP1   psrc     PBIAS  PX     VDD   drain
-    MP3   psrc     PBIAS  PZ     VDD   drain
-    MP2   pcas     PCAS   PBIAS  PX    drain
-    MP4   pcas     PCAS   UPX    PZ    drain
-    MP5   pswitch  UPB    OUT    UPX   source
-    MP6   pswitch  UP     DUMP   UPX   source
-    MP7   load     OA     OA     VDD   drain
-    MP8   load     OA     DUMP   VDD   drain
+    MN1   nsrc        NBIAS   NX      VSS    drain
+    MN3   nsrc        NBIAS   NZ      VSS    drain
+    MN5   nsrc        NBIAS   NY      VSS    drain
+    MN2   ncas        IREF    NBIAS   NX     drain
+    MN4   ncas        IREF    DNX     NZ     drain
+    MN6   ncas        IREF    PCAS    NY     drain
+    MN7   nswitch     DN      OUT     DNX    source
+    MN8   nswitch     DNB     DUMP    DNX    source
+    MN9   pair        OUT     FOLD1   NTAIL  drain
+    MN10  pair        DUMP    FOLD2   NTAIL  source
+    MN11  ntail       NBIAS   NTAIL   VSS    drain
+    MN12  load        MIRROR  MIRROR  VSS    drain
+    MN13  load        MIRROR  DRIVE   VSS    drain
+    MN14  nout        DRIVE   DUMP    VSS    drain
+    MP1   psrc        PBIAS   PX      VDD    drain
+    MP3   psrc        PBIAS   PZ      VDD    drain
+    MP2   pcas        PCAS    PBIAS   PX     drain
+    MP4   pcas        PCAS    UPX     PZ     drain
+    MP5   pswitch     UPB     OUT     UPX    source
+    MP6   pswitch     UP      DUMP    UPX    source
+    MP7   ppair       OUT     DRIVE   PTAIL  drain
+    MP8   ppair       DUMP    MIRROR  PTAIL  source
+    MP9   ptail       PBIAS   PTAIL   VDD    drain
+    MP10  outmirror   FOLD1   FOLD1   VDD    drain
+    MP12  outmirror   FOLD1   MIRROR  VDD    drain
+    MP11  dumpmirror  FOLD2   FOLD2   VDD    drain
+    MP13  dumpmirror  FOLD2   DRIVE   VDD    drain
+    MP14  pout        PBIAS   DUMP    VDD    drain
 }
 
 # Resistors: name, size key, left terminal, right terminal
@@ -107,13 +142,17 @@ set resistors {
     RBP  pbias  PBIAS  PCAS
 }
 
-# Rows, bottom up
+# Rows, bottom up.  The capacitor row sits under every other, so that no
+# Metal5 trunk but its own two crosses it.
 set row_plan {
+    capacitor
     nsrc
     ncas
     resistors
-    {nswitch pair ntail}
-    {pswitch load}
+    {load nout ntail}
+    {nswitch pair}
+    {pswitch ppair}
+    {outmirror dumpmirror pout ptail}
     pcas
     psrc
 }
@@ -178,6 +217,8 @@ foreach group $groups {
 foreach resistor {nbias pbias} {
     set resistor_span($resistor) [expr {$resistor_length($resistor) + 2.34}]
 }
+set capacitor_span [expr {$capacitor_width + 2.0 * $frame_reach}]
+set capacitor_half [expr {$capacitor_length / 2.0 + $frame_reach + $pad_gap + 2.0 * $pad_half}]
 
 # Rows of a folded array at a target width
 proc fold_rows {group target} {
@@ -213,12 +254,17 @@ proc largest_unit {names} {
 # bar and the side bars.
 set row_extra     6.5
 set cell_extra    9.5
-set least         [expr {max($single(nswitch) + $single(pair) + $single(ntail) + 2.0 * $array_gap, \
-                             $single(pswitch) + $single(load) + $array_gap, \
-                             $resistor_span(nbias), $resistor_span(pbias))}]
+set least         [expr {max($single(load) + $single(nout) + $single(ntail) + 2.0 * $array_gap, \
+                             $single(nswitch) + $single(pair) + $array_gap, \
+                             $single(pswitch) + $single(ppair) + $array_gap, \
+                             $single(outmirror) + $single(dumpmirror) + $single(pout) + $single(ptail) \
+                             + 3.0 * $array_gap, \
+                             $resistor_span(nbias), $resistor_span(pbias), $capacitor_span)}]
 set most          [expr {max($least, $single(nsrc), $single(ncas), $single(psrc), $single(pcas))}]
-set fixed_height  [expr {$cell_extra + 3.0 * $row_extra + [largest_unit {nswitch pair ntail}] \
-                         + [largest_unit {pswitch load}] + max($resistor_width(nbias), $resistor_width(pbias))}]
+set fixed_height  [expr {$cell_extra + 6.0 * $row_extra + [largest_unit {load nout ntail}] \
+                         + [largest_unit {nswitch pair}] + [largest_unit {pswitch ppair}] \
+                         + [largest_unit {outmirror dumpmirror pout ptail}] \
+                         + max($resistor_width(nbias), $resistor_width(pbias)) + 2.0 * $capacitor_half}]
 set best ""
 for {set target [expr {ceil($least)}]} {$target <= ceil($most)} {set target [expr {$target + 1.0}]} {
     set width  $least
@@ -278,6 +324,9 @@ foreach resistor {nbias pbias} {
         w $resistor_width($resistor) l $resistor_length($resistor) bar 0 guard 1 doports 0]
 }
 
+# A guard ring would turn the capacitor into a cap_rfcmim.
+device_cell charge_pump_ccomp cap_cmim [list w $capacitor_width l $capacitor_length doports 0]
+
 # ==============================================================================
 # Device geometry
 # ==============================================================================
@@ -333,7 +382,12 @@ foreach {name key left right} $resistors {
 # down, so both switch pairs face the OUT channel between the regions.
 set row_count 0
 foreach entry $row_plan {
-    if {$entry eq "resistors"} {
+    if {$entry eq "capacitor"} {
+        set row_kind($row_count)  capacitor
+        set row_parts($row_count) CC
+        set row_type($row_count)  n
+        incr row_count
+    } elseif {$entry eq "resistors"} {
         foreach row $resistor_rows {
             set row_kind($row_count)  resistors
             set row_parts($row_count) $row
@@ -423,7 +477,9 @@ foreach group $groups {
 # ------------------------------------------------------------------------------
 for {set i 0} {$i < $row_count} {incr i} {
     set widths {}
-    if {$row_kind($i) eq "resistors"} {
+    if {$row_kind($i) eq "capacitor"} {
+        lappend widths $capacitor_span
+    } elseif {$row_kind($i) eq "resistors"} {
         foreach name $row_parts($i) {
             lappend widths $resistor_span($resistor_key($name))
         }
@@ -437,6 +493,20 @@ for {set i 0} {$i < $row_count} {incr i} {
     set row_width [expr {max($row_width, $width)}]
     set left [expr {-$width / 2.0}]
     set row_half($i) 0.0
+
+    # Capacitor, the bottom plate (DUMP) up through Metal5 from its left
+    # half and the top plate (DRIVE) through a TopMetal1 lead from its right
+    if {$row_kind($i) eq "capacitor"} {
+        set capacitor_x   [expr {$left + $capacitor_span / 2.0}]
+        set capacitor_row $i
+        set bottom_x      [expr {$capacitor_x - $capacitor_width / 4.0}]
+        set top_x         [expr {$capacitor_x + $capacitor_width / 4.0}]
+        lappend placements [list $i charge_pump_ccomp CC $capacitor_x 0]
+        connect $i up DUMP $bottom_x
+        connect $i up DRIVE $top_x
+        set row_half($i) $capacitor_half
+        continue
+    }
 
     # Resistors, both terminals down to the channel below
     if {$row_kind($i) eq "resistors"} {
@@ -565,6 +635,10 @@ foreach entry [lsort -real -decreasing -index 1 $trunk_nets] {
     set trunk_x($net) ""
     foreach candidate $ranked {
         set x [lindex $candidate 0]
+        # The capacitor's own trunks keep clear of both of its Metal5 risers
+        if {$net in {DRIVE DUMP} && abs($x - $capacitor_x) < $capacitor_span / 2.0 + 1.0} {
+            continue
+        }
         set free 1
         foreach used $taken {
             lassign $used used_x used_low used_high
@@ -827,6 +901,27 @@ foreach entry $straps {
     lassign $entry row x key
     rect m1 [expr {$x - 0.3}] [side_tap $row down] [expr {$x + 0.3}] [expr {$row_y($row) - $ring_inside($key)}]
 }
+
+# ------------------------------------------------------------------------------
+# Capacitor plates
+# ------------------------------------------------------------------------------
+# Each plate rises on Metal5 to its track in the channel above.  The top
+# plate's lead leaves the MIM on TopMetal1 to a Metal5 pad clear of the
+# bottom plate's frame.
+set capacitor_y [expr {$row_y($capacitor_row)}]
+set frame_top   [expr {$capacitor_y + $capacitor_length / 2.0 + $frame_reach}]
+set lead_y      [expr {$frame_top + $pad_gap + $pad_half}]
+set dump_y      [track_y [expr {$capacitor_row + 1}] low DUMP]
+set drive_y     [track_y [expr {$capacitor_row + 1}] low DRIVE]
+rect m5 [expr {$bottom_x - $trunk_width / 2.0}] [expr {$frame_top - 0.2}] \
+        [expr {$bottom_x + $trunk_width / 2.0}] [expr {$dump_y + 0.3}]
+rect via4 [expr {$bottom_x - 0.1}] [expr {$dump_y - 0.1}] [expr {$bottom_x + 0.1}] [expr {$dump_y + 0.1}]
+rect m6 [expr {$top_x - $lead_half}] [expr {$capacitor_y + $capacitor_length / 2.0 - 2.0 * $lead_half}] \
+        [expr {$top_x + $lead_half}] [expr {$lead_y + $lead_half}]
+top_via $top_x $lead_y $lead_half
+rect m5 [expr {$top_x - $pad_half}] [expr {$lead_y - $pad_half}] [expr {$top_x + $pad_half}] [expr {$lead_y + $pad_half}]
+rect m5 [expr {$top_x - $trunk_width / 2.0}] $lead_y [expr {$top_x + $trunk_width / 2.0}] [expr {$drive_y + 0.3}]
+rect via4 [expr {$top_x - 0.1}] [expr {$drive_y - 0.1}] [expr {$top_x + 0.1}] [expr {$drive_y + 0.1}]
 
 # ------------------------------------------------------------------------------
 # Tracks and trunks

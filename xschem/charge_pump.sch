@@ -315,9 +315,9 @@ C {lab_pin.sym} 2270 -670 0 1 {name=l115 sig_type=std_logic lab=PTAIL}
 C {lab_pin.sym} 2270 -700 0 1 {name=l116 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2230 -700 0 0 {name=l117 sig_type=std_logic lab=PBIAS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MP10
-l="tcleval($\{cp_mirror_length\}u)"
-w="tcleval($\{cp_mirror_width\}u)"
-ng="tcleval($cp_mirror_fingers)"
+l="tcleval($\{cp_outmirror_length\}u)"
+w="tcleval($\{cp_outmirror_width\}u)"
+ng="tcleval($cp_outmirror_fingers)"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -327,9 +327,9 @@ C {lab_pin.sym} 1520 -670 0 1 {name=l119 sig_type=std_logic lab=FOLD1}
 C {lab_pin.sym} 1520 -700 0 1 {name=l120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 -700 0 0 {name=l121 sig_type=std_logic lab=FOLD1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -700 0 0 {name=MP11
-l="tcleval($\{cp_mirror_length\}u)"
-w="tcleval($\{cp_mirror_width\}u)"
-ng="tcleval($cp_mirror_fingers)"
+l="tcleval($\{cp_dumpmirror_length\}u)"
+w="tcleval($\{cp_dumpmirror_width\}u)"
+ng="tcleval($cp_dumpmirror_fingers)"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -339,9 +339,9 @@ C {lab_pin.sym} 1820 -670 0 1 {name=l123 sig_type=std_logic lab=FOLD2}
 C {lab_pin.sym} 1820 -700 0 1 {name=l124 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 -700 0 0 {name=l125 sig_type=std_logic lab=FOLD2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -500 0 0 {name=MP12
-l="tcleval($\{cp_mirror_length\}u)"
-w="tcleval($\{cp_mirror_width\}u)"
-ng="tcleval($cp_mirror_fingers)"
+l="tcleval($\{cp_outmirror_length\}u)"
+w="tcleval($\{cp_outmirror_width\}u)"
+ng="tcleval($cp_outmirror_fingers)"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -351,9 +351,9 @@ C {lab_pin.sym} 1520 -470 0 1 {name=l127 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1520 -500 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1480 -500 0 0 {name=l129 sig_type=std_logic lab=FOLD1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -500 0 0 {name=MP13
-l="tcleval($\{cp_mirror_length\}u)"
-w="tcleval($\{cp_mirror_width\}u)"
-ng="tcleval($cp_mirror_fingers)"
+l="tcleval($\{cp_dumpmirror_length\}u)"
+w="tcleval($\{cp_dumpmirror_width\}u)"
+ng="tcleval($cp_dumpmirror_fingers)"
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
