@@ -23,13 +23,19 @@ NAME = 61
 
 # Matched arrays in the order of their first row
 INTERLEAVED = {
-    "nsrc":  ["MN1", "MN3", "MN5"],
-    "ncas":  ["MN2", "MN4", "MN6"],
-    "psrc":  ["MP1", "MP3"],
-    "pcas":  ["MP2", "MP4"],
-    "pair":  ["MN9", "MN10"],
-    "load":  ["MP7", "MP8"],
-    "ntail": ["MN11"],
+    "nsrc":        ["MN1", "MN3", "MN5"],
+    "ncas":        ["MN2", "MN4", "MN6"],
+    "psrc":        ["MP1", "MP3"],
+    "pcas":        ["MP2", "MP4"],
+    "pair":        ["MN9", "MN10"],
+    "ppair":       ["MP7", "MP8"],
+    "ntail":       ["MN11"],
+    "ptail":       ["MP9"],
+    "load":        ["MN12", "MN13"],
+    "outmirror":   ["MP10", "MP12"],
+    "dumpmirror":  ["MP11", "MP13"],
+    "nout":        ["MN14"],
+    "pout":        ["MP14"],
 }
 SIDE_BY_SIDE = {
     "nswitch": ["MN7", "MN8"],
@@ -67,6 +73,12 @@ def test_generator_needs_every_pump_size(tmp_path, missing):
 def test_generator_refuses_a_finger_count_that_is_not_whole(tmp_path, fingers):
     sizes = dict(read_sizes("charge_pump_small"), cp_pair_fingers=fingers)
     assert_refused(tmp_path, sizes, f"cp_pair_fingers must be a whole number of at least 1, not {fingers}")
+
+
+@pytest.mark.parametrize("side", ["1.99", "30.01", "wide"])
+def test_generator_refuses_a_capacitor_side_outside_the_kit_range(tmp_path, side):
+    sizes = dict(read_sizes("charge_pump_small"), cp_ccomp_length=side)
+    assert_refused(tmp_path, sizes, f"cp_ccomp_length must lie between 2.0 and 30.0 um, not {side}")
 
 
 # ==============================================================================
@@ -181,6 +193,14 @@ def test_out_pin_lies_between_the_switch_rows(built):
     nmos = [entry[3] for entry in units(built) if entry[0] == "nswitch"]
     pmos = [entry[3] for entry in units(built) if entry[0] == "pswitch"]
     assert max(nmos) < label.trans.disp.y * built.dbu < min(pmos)
+
+
+# One compensation capacitor, at the bottom below every device row
+def test_one_capacitor_under_the_device_rows(built):
+    capacitors = [instance for instance in built.top_cell().each_inst() if instance.cell.name == "charge_pump_ccomp"]
+    assert len(capacitors) == 1
+    lowest = min(entry[3] for entry in units(built))
+    assert capacitors[0].dcplx_trans.disp.y < lowest
 
 
 # ==============================================================================

@@ -80,6 +80,31 @@ def test_widths_scale_with_the_current(passive, sized):
 
 
 # ==============================================================================
+# Dump follower and its capacitor
+# ==============================================================================
+def test_follower_devices_in_the_table(sized):
+    for name, count in pump.FOLLOWER_COUNTS.items():
+        um_per_a, length = pump.FOLLOWER[name]
+        entry = sized.devices[name]
+        assert entry["count"] == count
+        assert entry["length_um"] == length
+        assert entry["width_um"] == pytest.approx(um_per_a * 10e-6, abs=0.01)
+        assert entry["width_um"] / entry["fingers"] <= DATA.finger_max_um + 1e-9
+
+
+def test_follower_widths_scale_with_the_current(passive, sized):
+    larger = pump.size(DATA, passive, 40e-6, choices=[sized.sources])
+    for name in pump.FOLLOWER:
+        assert larger.devices[name]["width_um"] == pytest.approx(4 * sized.devices[name]["width_um"], rel=2e-3)
+
+
+def test_compensation_capacitor(passive, sized):
+    side = pump.COMPENSATION_SIDE_UM
+    assert sized.capacitor["width_um"] == sized.capacitor["length_um"] == side
+    assert sized.capacitor["f"] == pytest.approx(passive.cmim_capacitance(side, side, "tt"))
+
+
+# ==============================================================================
 # Mismatch samples against a hand calculation
 # ==============================================================================
 def test_sample_errors_at_one_draw(sized):
