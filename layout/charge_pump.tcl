@@ -149,10 +149,8 @@ set row_plan {
     nsrc
     ncas
     resistors
-    {load nout ntail}
-    {nswitch pair}
-    {pswitch ppair}
-    {outmirror dumpmirror pout ptail}
+    {load nout ntail nswitch pair}
+    {pswitch ppair ptail outmirror dumpmirror pout}
     pcas
     psrc
 }
@@ -254,16 +252,14 @@ proc largest_unit {names} {
 # bar and the side bars.
 set row_extra     6.5
 set cell_extra    9.5
-set least         [expr {max($single(load) + $single(nout) + $single(ntail) + 2.0 * $array_gap, \
-                             $single(nswitch) + $single(pair) + $array_gap, \
-                             $single(pswitch) + $single(ppair) + $array_gap, \
-                             $single(outmirror) + $single(dumpmirror) + $single(pout) + $single(ptail) \
-                             + 3.0 * $array_gap, \
+set least         [expr {max($single(load) + $single(nout) + $single(ntail) + $single(nswitch) + $single(pair) \
+                             + 4.0 * $array_gap, \
+                             $single(pswitch) + $single(ppair) + $single(ptail) + $single(outmirror) \
+                             + $single(dumpmirror) + $single(pout) + 5.0 * $array_gap, \
                              $resistor_span(nbias), $resistor_span(pbias), $capacitor_span)}]
 set most          [expr {max($least, $single(nsrc), $single(ncas), $single(psrc), $single(pcas))}]
-set fixed_height  [expr {$cell_extra + 6.0 * $row_extra + [largest_unit {load nout ntail}] \
-                         + [largest_unit {nswitch pair}] + [largest_unit {pswitch ppair}] \
-                         + [largest_unit {outmirror dumpmirror pout ptail}] \
+set fixed_height  [expr {$cell_extra + 4.0 * $row_extra + [largest_unit {load nout ntail nswitch pair}] \
+                         + [largest_unit {pswitch ppair ptail outmirror dumpmirror pout}] \
                          + max($resistor_width(nbias), $resistor_width(pbias)) + 2.0 * $capacitor_half}]
 set best ""
 for {set target [expr {ceil($least)}]} {$target <= ceil($most)} {set target [expr {$target + 1.0}]} {
