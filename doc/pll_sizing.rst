@@ -38,7 +38,11 @@ The table below gives where each part lives.
 2.1 Circuit
 -----------
 
-IREF is mirrored by cascoded nMOS sources into the DN stack and into a leg that feeds the pMOS reference, which is mirrored into the UP stack. Each cascode is biased by an rppd in the reference branch (a Sooch cascode), so the source devices keep their drain voltage near that of the reference while the output moves over the window. The stacks steer their current either to OUT or to a dump node through switch pairs driven by UP and UPB, DN and DNB. A five-transistor follower holds the dump node at OUT, so the off side's current keeps flowing and no charge is shared with OUT when a switch turns on. The follower's tail is mirrored from the nMOS bias at twice the pump current.
+IREF is mirrored by cascoded nMOS sources into the DN stack and into a leg that feeds the pMOS reference, which is mirrored into the UP stack. Each cascode is biased by an rppd in the reference branch (a Sooch cascode), so the source devices keep their drain voltage near that of the reference while the output moves over the window. The stacks steer their current either to OUT or to a dump node through switch pairs driven by UP and UPB, DN and DNB. A follower holds the dump node (DUMP) at OUT, so the off side's current keeps flowing and no charge is shared with OUT when a switch turns on.
+
+The follower is a two-stage amplifier in unity feedback with both an nMOS and a pMOS input pair, because neither pair alone covers the window of 0.27 to 0.99 V at both supply ends. The pMOS pair MP7, MP8 (tail MP9 on PBIAS) works into the nMOS mirror MN12, MN13. The nMOS pair MN9, MN10 (tail MN11 on NBIAS) works into the pMOS diodes MP10, MP11, which MP12 and MP13 mirror into the same two nodes, so the two pairs' currents add at DRIVE. DRIVE sets the common-source nMOS MN14 against the pMOS source MP14 (on PBIAS) at DUMP, and the Miller capacitor CC (cap_cmim) runs from DRIVE to DUMP. MP14 carries twice the pump current, so MN14 can sink or source the steered pump current with its gate near the mirror's own gate voltage, which keeps the systematic offset small. The follower takes about 26 uA from VDD at vdd/2 (tt, ss and ff), no new pin and no bias of its own.
+
+The bias devices are 1 um long against the pump's source lengths, so their widths come from ngspice runs at every corner rather than from the sources' W/L. At 10 uA the open loop has 47 to 58 dB of gain and a phase margin of 60 to 65 degrees at 13 to 29 MHz on the schematic (an AC run with the loop broken at the inverting inputs), and DUMP stays within 5 mV of OUT over the window in both switch states (Section 5).
 
 The pins are listed below.
 
@@ -112,8 +116,14 @@ The sizes below are the output of ``lagoon size plans/a.toml`` and ``lagoon size
    * - Switches MN7, MN8, MP5, MP6
      - 8 / 0.13 um
      - same
-   * - Follower pair MN9, MN10; load MP7, MP8; tail MN11
-     - 8 / 0.5 um; 4 / 0.5 um; 8 / 1 um
+   * - Follower pairs MN9, MN10 and MP7, MP8; tails MN11, MP9
+     - 4 / 0.5 um and 8 / 0.5 um; 3 / 1 um, 4.5 / 1 um
+     - same
+   * - Follower mirrors MP10 to MP13 and MN12, MN13; output MN14, MP14
+     - 2 / 1 um and 2 / 0.5 um; 16 / 0.5 um (2 fingers), 34 / 1 um (4 fingers)
+     - same
+   * - Miller capacitor CC (cap_cmim)
+     - 16 um square, 0.387 pF
      - same
    * - Bias rppd RBN, RBP (0.5 um wide)
      - 27.3 um (14.0 kohm), 19.42 um (10.0 kohm)

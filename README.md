@@ -46,7 +46,7 @@ Each step reads the plan's sizes from `build/PLAN/sizes.*`, which `lagoon size` 
 
 `lagoon characterise` also runs the charge pump's current-source stacks over the output window at each corner, the kit's mismatch of mirror pairs of both device types and the switches' off current. That part takes about two minutes.
 
-The conversion and leakage benches save the last frame of each transient, and `python3 -m lagoon.measure` turns it into cg_db, irr_db and lo_if_iso_db as the post step that signoff runs after each deck. The current match bench sweeps the pump's OUT over the window with UP alone and then DN alone on, and the same post step gives mismatch_pct and icp_error_pct. The lock bench runs the extracted pump and filter for 20 us against a behavioural VCO and divider, and its post step gives lock_time_us and freq_error_ppm from interpolated divider edges. `lagoon plot-lock` draws the per-cycle error of lock runs as a PNG. The sizing method and the predicted figures are in `doc/sizing.rst`, and the measured figures beside them in `doc/downconverter_results.rst`. The charge pump and loop sizing, with its predicted and measured figures, is in `doc/pll_sizing.rst`. `python3 scripts/size_speed.py` times `lagoon size` against one ngspice AC run of the filter. `make study` runs `lagoon study rc`, which writes image rejection against filter R and C offsets to `build/PLAN/study` (`doc/rc_study.rst`); it needs matplotlib, which `make install` adds.
+The conversion and leakage benches save the last frame of each transient, and `python3 -m lagoon.measure` turns it into cg_db, irr_db and lo_if_iso_db as the post step that signoff runs after each deck. The current match bench sweeps the pump's OUT over the window with UP alone and then DN alone on, and the same post step gives mismatch_pct and icp_error_pct, and dump_offset_mv, the largest distance of the dump node from OUT over the window in both states. The lock bench runs the extracted pump and filter for 20 us against a behavioural VCO and divider, and its post step gives lock_time_us and freq_error_ppm from interpolated divider edges. `lagoon plot-lock` draws the per-cycle error of lock runs as a PNG. The sizing method and the predicted figures are in `doc/sizing.rst`, and the measured figures beside them in `doc/downconverter_results.rst`. The charge pump and loop sizing, with its predicted and measured figures, is in `doc/pll_sizing.rst`. `python3 scripts/size_speed.py` times `lagoon size` against one ngspice AC run of the filter. `make study` runs `lagoon study rc`, which writes image rejection against filter R and C offsets to `build/PLAN/study` (`doc/rc_study.rst`); it needs matplotlib, which `make install` adds.
 
 Every plan that sizes is drawn. Where the downconverter would stand taller than its 150 um box, the tool folds the mixers' bias resistors into series segments (`bias_segments` in the sizes), and a block that still does not fit is drawn larger, with its outline and the missed area target printed by `lagoon size` and by the generator (`doc/sizing.rst`, Section 4.1).
 
