@@ -38,7 +38,7 @@ def bench(folder, build, corner, leakage=False):
         mos, vdd, temp = stacks.LEAKAGE_CORNER
         deck = deck.replace(".param up_on = 1", ".param up_on = 0")
     lines = [f"* current match on the schematic, {corner.name}", f".lib cornerMOSlv.lib {mos}",
-             f".lib cornerRES.lib {corner.res}", f".temp {temp}", f".param vdd={vdd}",
+             f".lib cornerRES.lib {corner.res}", f".lib cornerCAP.lib {corner.cap}", f".temp {temp}", f".param vdd={vdd}",
              f".include {build / 'netlist' / 'charge_pump.spice'}", deck]
     run = folder / f"run_{corner.name}{'_idle' if leakage else ''}"
     ngspice.run("\n".join(lines) + "\n", ["up.txt", "down.txt"], folder=run)
@@ -103,3 +103,15 @@ def test_idle_leakage_against_the_whole_pump(plan_a):
     predicted = sizes["charge_pump"]["predicted"]["leakage_fraction"]
     print(f"idle leakage at ff and 125 C: {100 * predicted:.4f} predicted, {100 * simulated:.4f} % simulated")
     assert predicted / 2 <= simulated <= predicted * 2
+
+
+# ==============================================================================
+# Dump follower on the schematic
+# ==============================================================================
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_dump_follows_out(plan_a, corner):
+    folder, build, _ = plan_a
+    run = bench(folder, build, BY_NAME[corner])
+    offset = measure.current_match(run, build / "sizes.json")["dump_offset_mv"]
+    print(f"DUMP against OUT at {corner}: {offset:.2f} mV at worst over the window, both states")
+    assert offset <= 10.0
