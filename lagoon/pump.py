@@ -41,7 +41,8 @@ FOLLOWER = {
 }
 FOLLOWER_COUNTS = {"pair": 2, "ppair": 2, "ntail": 1, "ptail": 1, "outmirror": 2, "dumpmirror": 2, "load": 2,
                    "nout": 1, "pout": 1}
-# Miller capacitor from DRIVE to DUMP, a cap_cmim square of fixed side
+# Miller capacitor from DRIVE to DUMP, a cap_cmim square.  Its side gives
+# 60 degrees of phase margin at 10 uA; other pump currents were not run.
 COMPENSATION_SIDE_UM = 16.0
 
 
