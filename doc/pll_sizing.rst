@@ -164,7 +164,7 @@ Both plans land on the same crossover and b, because N only scales R and the cap
 5. Measured figures
 ===================
 
-The measured figures come from ``signoff run signoff/pll.toml`` and ``signoff run signoff/pll.toml -D plan=b`` on 2026-12-22, on the extracted charge_pump (capacitance only) with its parallel transistor units merged (Section 8). Both plans give the same figures, because the pump is the same. The predictions are those of ``sizes.json``, which come from the characterised stacks, not from the extracted cell.
+The measured figures come from ``signoff run signoff/pll.toml`` and ``signoff run signoff/pll.toml -D plan=b`` on 2026-12-22 with the rail-to-rail dump follower, on the extracted charge_pump (capacitance only) with its parallel transistor units merged (Section 8). Both plans give the same figures, because the pump is the same. The predictions are those of ``sizes.json``, which come from the characterised stacks, not from the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -176,22 +176,32 @@ The measured figures come from ``signoff run signoff/pll.toml`` and ``signoff ru
      - Limit
    * - mismatch_pct at tt / ss / ff
      - 0.41 / 0.80 / 0.47 %
-     - 0.42 / 0.82 / 0.47 %
+     - 0.42 / 0.82 / 0.48 %
      - at most 3 %
    * - mismatch_pct, worst of 40 samples at tt
      - 1.05 %
-     - 1.13 %
+     - 0.94 %
      - at most 3 %
    * - mismatch_pct, median of 40 samples at tt
      - 0.54 %
-     - 0.46 %
+     - 0.47 %
      -
    * - icp_error_pct at tt / ss / ff
      - 0.43 / 0.88 / 0.46 %
      - 0.42 / 0.84 / 0.46 %
      - at most 10 %
+   * - dump_offset_mv at tt / ss / ff
+     -
+     - 3.3 / 4.9 / 2.5 mV
+     - 10 mV, a figure of the post step, not a row
+   * - dump_offset_mv, median and worst of 40 samples at tt
+     -
+     - 5.8 mV, 18.4 mV
+     -
 
-The stretch row of 1 % is met at every corner (0.82 % at ss). The worst of 40 samples is 1.13 %, which is over the stretch limit, but the stretch row is judged at the corners only. The prediction and the measurement draw different samples, so only their spread can be compared. On the extracted netlist before its units were merged, the worst sample was 1.33 % and the median 0.51 %, because each unit then drew its own mismatch. The charge_pump cell is 144.9 um by 137.0 um (19,871 um2 from sign-off). The loop_filter cell places C1 and C2 as one array of cap_cmim squares beside R, 100.3 um by 128.6 um for plan a (12,902 um2) and 102.9 um by 100.4 um for plan b (10,343 um2). Its Metal5 and TopMetal1 cover about 90 % and 73 % of the cell, over the kit's chip-level density limits of 60 % and 70 %, which sign-off does not judge on this cell and which must be met when the PLL is placed beside the mixer.
+The stretch row of 1 % is met at every corner (0.82 % at ss). The worst of 40 samples is 0.94 % (1.13 % with the five-transistor follower, whose DUMP sat 60 mV above OUT at vdd/2). The prediction and the measurement draw different samples, so only their spread can be compared. On the extracted netlist before its units were merged, the worst sample was 1.33 % and the median 0.51 %, because each unit then drew its own mismatch. The charge_pump cell is 144.9 um by 165.5 um (24,003 um2 from sign-off, against 19,871 um2 with the five-transistor follower); the follower's two rows and the capacitor's row under the sources add the height. The loop_filter cell places C1 and C2 as one array of cap_cmim squares beside R, 100.3 um by 128.6 um for plan a (12,902 um2) and 102.9 um by 100.4 um for plan b (10,343 um2). Its Metal5 and TopMetal1 cover about 90 % and 73 % of the cell, over the kit's chip-level density limits of 60 % and 70 %, which sign-off does not judge on this cell and which must be met when the PLL is placed beside the mixer.
+
+dump_offset_mv is the largest distance of DUMP from OUT over the window and both switch states. It holds 10 mV at every corner, but over the 40 mismatch samples 10 lie above 10 mV, because the follower's pairs and mirrors are drawn small (1 to 4 um2 of gate each). The follower's devices are not in the pump's random sizing (Section 2.3).
 
 The current match bench runs each sweep from an operating point that it finds at 0.25 vdd. With the ideal IREF that point once landed on a non-physical solution (IREF at 1e15 V, UP current 3 nA) in one mismatch sample. The post step refused that run, and the bench now sets IREF's start to 0.45 V with a nodeset, after which all 40 samples give values.
 
