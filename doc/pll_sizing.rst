@@ -220,7 +220,7 @@ The phase detector sees each edge at the first time point past it, so its edges 
 6.2 Results
 -----------
 
-The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 at the commit that adds this section, on the extracted cells with their units merged. Every lock row is met, and both configurations end SIGNOFF PASS. The predictions are the event model's, at tt.
+The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 with the rail-to-rail dump follower, on the extracted cells with their units merged. Every lock row is met, and both configurations end SIGNOFF OPEN only on the pending ref_spur rows. The predictions are the event model's, at tt.
 
 .. list-table::
    :header-rows: 1
@@ -262,14 +262,14 @@ The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 at 
      -
      -
 
-The divider edge leads the reference edge by 62 to 96 ps at lock, which sets the UP and DN pulses apart by that much around the 300 ps overlap. On the schematic the same bench gives -24 ps at tt, so most of the offset comes from the extracted wiring of the switches and the dump node. The lock at 1 GHz/V on the extracted cells overshoots to +0.7 % and then undershoots to -0.11 % near 2.4 us, which is what sets its lock time. The figure below is written by ``lagoon plot-lock`` from the tt runs of pll-a.
+The divider edge lags the reference edge by 88 to 115 ps at lock, which sets the UP and DN pulses apart by that much around the 300 ps overlap. With the five-transistor follower, whose DUMP sat 60 mV above OUT, it led by 62 to 96 ps (pll-a -96 / -68 / -85 ps, pll-b -87 / -62 / -75 ps at tt / ss / ff). On the schematic the same bench gives +20 ps at tt against -24 ps before, so the extracted cell adds about +80 ps now against about -70 ps before; what in the extracted wiring sets that part is not traced yet. With the five-transistor follower the lock at 1 GHz/V on the extracted cells overshot to +0.7 % and then undershot to -0.11 % near 2.4 us, which set its lock time of 2.42 us (pll-a, tt); with the new follower it locks in 1.40 us. The figure below is written by ``lagoon plot-lock`` from the tt runs of pll-a with the five-transistor follower.
 
 .. image:: lock_a_tt.png
 
 6.3 Event model against the bench
 ---------------------------------
 
-On the schematic of plan a at tt, the bench locks in 1.34 us at 1 GHz/V against the event model's 1.20 us, within the 15 % that the tests hold, and settles at 0.6000 V at both gains against 0.600 V. At 6 GHz/V it locks in 0.50 us against 0.36 us, 39 % apart (``miss:sizing:lock_time_fast``). The event model has an ideal pump and exact edges, while the bench has the transistor pump, its switching delays and the edge timing noise above. The extracted cells lock 1.8 to 2.1 times slower than the model at 1 GHz/V and 1.2 to 1.5 times at 6 GHz/V, which is not held by any test.
+On the schematic of plan a at tt, the bench locks in 1.30 us at 1 GHz/V against the event model's 1.20 us, within the 15 % that the tests hold, and settles at 0.6000 V at both gains against 0.600 V. At 6 GHz/V it locks in 0.62 us against 0.36 us, 73 % apart (``miss:sizing:lock_time_fast``; 0.50 us with the five-transistor follower). The event model has an ideal pump and exact edges, while the bench has the transistor pump, its switching delays and the edge timing noise above. The extracted cells lock 1.8 to 2.1 times slower than the model at 1 GHz/V and 1.2 to 1.5 times at 6 GHz/V, which is not held by any test.
 
 The VCO and divider alone give the divided period of a fixed control voltage exactly (19.920319 ns at 1 GHz/V and 19.531250 ns at 6 GHz/V, 10 mV above vdd/2, against N / (f_LO + Kvco 0.01 V)), and a higher VCTRL gives a shorter period (``tests/test_lock_ngspice.py``).
 
