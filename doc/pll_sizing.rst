@@ -234,17 +234,17 @@ The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 wit
      - Limit
      - Predicted (a and b)
    * - lock_time_us at tt / ss / ff
-     - 2.42 / 1.52 / 2.70
-     - 0.48 / 0.50 / 0.44
-     - 2.56 / 1.56 / 2.76
-     - 0.54 / 0.54 / 0.50
+     - 1.40 / 1.48 / 1.84
+     - 0.62 / 0.50 / 0.66
+     - 1.44 / 1.50 / 1.98
+     - 0.64 / 0.50 / 0.70
      - at most 10
      - 1.20 (1 GHz/V), 0.36 (6 GHz/V)
    * - freq_error_ppm at tt / ss / ff
-     - 0.10 / 0.02 / 0.39
-     - 0.12 / 1.68 / 0.03
-     - 0.30 / 0.01 / 0.11
-     - 0.39 / 0.09 / 0.10
+     - 0.87 / 0.07 / 0.04
+     - 0.08 / 0.41 / 0.67
+     - 0.25 / 0.39 / 0.07
+     - 0.67 / 0.69 / 0.02
      - at most 100
      -
    * - Settled VCTRL at tt / ss / ff (V)
@@ -255,21 +255,21 @@ The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 wit
      -
      - 0.600 at tt
    * - Static phase offset at tt / ss / ff (ps)
-     - -96 / -68 / -85
-     - -96 / -68 / -85
-     - -87 / -62 / -75
-     - -87 / -62 / -75
+     - +103 / +108 / +88
+     - +103 / +108 / +88
+     - +115 / +115 / +117
+     - +115 / +115 / +118
      -
      -
 
-The divider edge lags the reference edge by 88 to 115 ps at lock, which sets the UP and DN pulses apart by that much around the 300 ps overlap. With the five-transistor follower, whose DUMP sat 60 mV above OUT, it led by 62 to 96 ps (pll-a -96 / -68 / -85 ps, pll-b -87 / -62 / -75 ps at tt / ss / ff). On the schematic the same bench gives +20 ps at tt against -24 ps before, so the extracted cell adds about +80 ps now against about -70 ps before; what in the extracted wiring sets that part is not traced yet. With the five-transistor follower the lock at 1 GHz/V on the extracted cells overshot to +0.7 % and then undershot to -0.11 % near 2.4 us, which set its lock time of 2.42 us (pll-a, tt); with the new follower it locks in 1.40 us. The figure below is written by ``lagoon plot-lock`` from the tt runs of pll-a with the five-transistor follower.
+The divider edge lags the reference edge by 88 to 118 ps at lock, which sets the UP and DN pulses apart by that much around the 300 ps overlap. With the five-transistor follower, whose DUMP sat 60 mV above OUT, it led by 62 to 96 ps (pll-a -96 / -68 / -85 ps, pll-b -87 / -62 / -75 ps at tt / ss / ff). On the schematic the same bench gives +20 ps at tt against -24 ps before, so the extracted cell adds about +80 ps now against about -70 ps before; what in the extracted wiring sets that part is not traced yet. With the five-transistor follower the lock at 1 GHz/V on the extracted cells overshot to +0.7 % and then undershot to -0.11 % near 2.4 us, which set its lock time of 2.42 us (pll-a, tt); with the new follower it locks in 1.40 us. The figure below is written by ``lagoon plot-lock`` from the tt runs of pll-a with the five-transistor follower.
 
 .. image:: lock_a_tt.png
 
 6.3 Event model against the bench
 ---------------------------------
 
-On the schematic of plan a at tt, the bench locks in 1.30 us at 1 GHz/V against the event model's 1.20 us, within the 15 % that the tests hold, and settles at 0.6000 V at both gains against 0.600 V. At 6 GHz/V it locks in 0.62 us against 0.36 us, 73 % apart (``miss:sizing:lock_time_fast``; 0.50 us with the five-transistor follower). The event model has an ideal pump and exact edges, while the bench has the transistor pump, its switching delays and the edge timing noise above. The extracted cells lock 1.8 to 2.1 times slower than the model at 1 GHz/V and 1.2 to 1.5 times at 6 GHz/V, which is not held by any test.
+On the schematic of plan a at tt, the bench locks in 1.30 us at 1 GHz/V against the event model's 1.20 us, within the 15 % that the tests hold, and settles at 0.6000 V at both gains against 0.600 V. At 6 GHz/V it locks in 0.62 us against 0.36 us, 73 % apart (``miss:sizing:lock_time_fast``; 0.50 us with the five-transistor follower). The event model has an ideal pump and exact edges, while the bench has the transistor pump, its switching delays and the edge timing noise above. The extracted cells lock 1.2 to 1.7 times slower than the model at 1 GHz/V and 1.4 to 1.9 times at 6 GHz/V, which is not held by any test.
 
 The VCO and divider alone give the divided period of a fixed control voltage exactly (19.920319 ns at 1 GHz/V and 19.531250 ns at 6 GHz/V, 10 mV above vdd/2, against N / (f_LO + Kvco 0.01 V)), and a higher VCTRL gives a shorter period (``tests/test_lock_ngspice.py``).
 
