@@ -38,7 +38,11 @@ The table below gives where each part lives.
 2.1 Circuit
 -----------
 
-IREF is mirrored by cascoded nMOS sources into the DN stack and into a leg that feeds the pMOS reference, which is mirrored into the UP stack. Each cascode is biased by an rppd in the reference branch (a Sooch cascode), so the source devices keep their drain voltage near that of the reference while the output moves over the window. The stacks steer their current either to OUT or to a dump node through switch pairs driven by UP and UPB, DN and DNB. A five-transistor follower holds the dump node at OUT, so the off side's current keeps flowing and no charge is shared with OUT when a switch turns on. The follower's tail is mirrored from the nMOS bias at twice the pump current.
+IREF is mirrored by cascoded nMOS sources into the DN stack and into a leg that feeds the pMOS reference, which is mirrored into the UP stack. Each cascode is biased by an rppd in the reference branch (a Sooch cascode), so the source devices keep their drain voltage near that of the reference while the output moves over the window. The stacks steer their current either to OUT or to a dump node through switch pairs driven by UP and UPB, DN and DNB. A follower holds the dump node (DUMP) at OUT, so the off side's current keeps flowing and no charge is shared with OUT when a switch turns on.
+
+The follower is a two-stage amplifier in unity feedback with both an nMOS and a pMOS input pair, because neither pair alone covers the window of 0.27 to 0.99 V at both supply ends. The pMOS pair MP7, MP8 (tail MP9 on PBIAS) works into the nMOS mirror MN12, MN13. The nMOS pair MN9, MN10 (tail MN11 on NBIAS) works into the pMOS diodes MP10, MP11, which MP12 and MP13 mirror into the same two nodes, so the two pairs' currents add at DRIVE. DRIVE sets the common-source nMOS MN14 against the pMOS source MP14 (on PBIAS) at DUMP, and the Miller capacitor CC (cap_cmim) runs from DRIVE to DUMP. MP14 carries twice the pump current, so MN14 can sink or source the steered pump current with its gate near the mirror's own gate voltage, which keeps the systematic offset small. The follower takes about 26 uA from VDD at vdd/2 (tt, ss and ff), no new pin and no bias of its own.
+
+The bias devices are 1 um long against the pump's source lengths, so their widths come from ngspice runs at every corner rather than from the sources' W/L. At 10 uA the open loop has 47 to 58 dB of gain and a phase margin of 60 to 65 degrees at 13 to 29 MHz on the schematic (an AC run with the loop broken at the inverting inputs), and DUMP stays within 5 mV of OUT over the window in both switch states (Section 5).
 
 The pins are listed below.
 
@@ -112,8 +116,14 @@ The sizes below are the output of ``lagoon size plans/a.toml`` and ``lagoon size
    * - Switches MN7, MN8, MP5, MP6
      - 8 / 0.13 um
      - same
-   * - Follower pair MN9, MN10; load MP7, MP8; tail MN11
-     - 8 / 0.5 um; 4 / 0.5 um; 8 / 1 um
+   * - Follower pairs MN9, MN10 and MP7, MP8; tails MN11, MP9
+     - 4 / 0.5 um and 8 / 0.5 um; 3 / 1 um, 4.5 / 1 um
+     - same
+   * - Follower mirrors MP10 to MP13 and MN12, MN13; output MN14, MP14
+     - 2 / 1 um and 2 / 0.5 um; 16 / 0.5 um (2 fingers), 34 / 1 um (4 fingers)
+     - same
+   * - Miller capacitor CC (cap_cmim)
+     - 16 um square, 0.387 pF
      - same
    * - Bias rppd RBN, RBP (0.5 um wide)
      - 27.3 um (14.0 kohm), 19.42 um (10.0 kohm)
@@ -154,7 +164,7 @@ Both plans land on the same crossover and b, because N only scales R and the cap
 5. Measured figures
 ===================
 
-The measured figures come from ``signoff run signoff/pll.toml`` and ``signoff run signoff/pll.toml -D plan=b`` on 2026-12-22, on the extracted charge_pump (capacitance only) with its parallel transistor units merged (Section 8). Both plans give the same figures, because the pump is the same. The predictions are those of ``sizes.json``, which come from the characterised stacks, not from the extracted cell.
+The measured figures come from ``signoff run signoff/pll.toml`` and ``signoff run signoff/pll.toml -D plan=b`` on 2026-12-22 with the rail-to-rail dump follower, on the extracted charge_pump (capacitance only) with its parallel transistor units merged (Section 8). Both plans give the same figures, because the pump is the same. The predictions are those of ``sizes.json``, which come from the characterised stacks, not from the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -166,22 +176,32 @@ The measured figures come from ``signoff run signoff/pll.toml`` and ``signoff ru
      - Limit
    * - mismatch_pct at tt / ss / ff
      - 0.41 / 0.80 / 0.47 %
-     - 0.42 / 0.82 / 0.47 %
+     - 0.42 / 0.82 / 0.48 %
      - at most 3 %
    * - mismatch_pct, worst of 40 samples at tt
      - 1.05 %
-     - 1.13 %
+     - 0.94 %
      - at most 3 %
    * - mismatch_pct, median of 40 samples at tt
      - 0.54 %
-     - 0.46 %
+     - 0.47 %
      -
    * - icp_error_pct at tt / ss / ff
      - 0.43 / 0.88 / 0.46 %
      - 0.42 / 0.84 / 0.46 %
      - at most 10 %
+   * - dump_offset_mv at tt / ss / ff
+     -
+     - 3.3 / 4.9 / 2.5 mV
+     - 10 mV, a figure of the post step, not a row
+   * - dump_offset_mv, median and worst of 40 samples at tt
+     -
+     - 5.8 mV, 18.4 mV
+     -
 
-The stretch row of 1 % is met at every corner (0.82 % at ss). The worst of 40 samples is 1.13 %, which is over the stretch limit, but the stretch row is judged at the corners only. The prediction and the measurement draw different samples, so only their spread can be compared. On the extracted netlist before its units were merged, the worst sample was 1.33 % and the median 0.51 %, because each unit then drew its own mismatch. The charge_pump cell is 144.9 um by 137.0 um (19,871 um2 from sign-off). The loop_filter cell places C1 and C2 as one array of cap_cmim squares beside R, 100.3 um by 128.6 um for plan a (12,902 um2) and 102.9 um by 100.4 um for plan b (10,343 um2). Its Metal5 and TopMetal1 cover about 90 % and 73 % of the cell, over the kit's chip-level density limits of 60 % and 70 %, which sign-off does not judge on this cell and which must be met when the PLL is placed beside the mixer.
+The stretch row of 1 % is met at every corner (0.82 % at ss). The worst of 40 samples is 0.94 % (1.13 % with the five-transistor follower, whose DUMP sat 60 mV above OUT at vdd/2). The prediction and the measurement draw different samples, so only their spread can be compared. On the extracted netlist before its units were merged, the worst sample was 1.33 % and the median 0.51 %, because each unit then drew its own mismatch. The charge_pump cell is 144.9 um by 165.5 um (24,003 um2 from sign-off, against 19,871 um2 with the five-transistor follower); the follower's two rows and the capacitor's row under the sources add the height. The loop_filter cell places C1 and C2 as one array of cap_cmim squares beside R, 100.3 um by 128.6 um for plan a (12,902 um2) and 102.9 um by 100.4 um for plan b (10,343 um2). Its Metal5 and TopMetal1 cover about 90 % and 73 % of the cell, over the kit's chip-level density limits of 60 % and 70 %, which sign-off does not judge on this cell and which must be met when the PLL is placed beside the mixer.
+
+dump_offset_mv is the largest distance of DUMP from OUT over the window and both switch states. It holds 10 mV at every corner, but over the 40 mismatch samples 10 lie above 10 mV, because the follower's pairs and mirrors are drawn small (1 to 4 um2 of gate each). The follower's devices are not in the pump's random sizing (Section 2.3).
 
 The current match bench runs each sweep from an operating point that it finds at 0.25 vdd. With the ideal IREF that point once landed on a non-physical solution (IREF at 1e15 V, UP current 3 nA) in one mismatch sample. The post step refused that run, and the bench now sets IREF's start to 0.45 V with a nodeset, after which all 40 samples give values.
 
@@ -202,7 +222,7 @@ The phase detector sees each edge at the first time point past it, so its edges 
 6.2 Results
 -----------
 
-The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 at the commit that adds this section, on the extracted cells with their units merged. Every lock row is met, and both configurations end SIGNOFF PASS. The predictions are the event model's, at tt.
+The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 with the rail-to-rail dump follower, on the extracted cells with their units merged. Every lock row is met, and both configurations end SIGNOFF OPEN only on the pending ref_spur rows. The predictions are the event model's, at tt.
 
 .. list-table::
    :header-rows: 1
@@ -216,17 +236,17 @@ The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 at 
      - Limit
      - Predicted (a and b)
    * - lock_time_us at tt / ss / ff
-     - 2.42 / 1.52 / 2.70
-     - 0.48 / 0.50 / 0.44
-     - 2.56 / 1.56 / 2.76
-     - 0.54 / 0.54 / 0.50
+     - 1.40 / 1.48 / 1.84
+     - 0.62 / 0.50 / 0.66
+     - 1.44 / 1.50 / 1.98
+     - 0.64 / 0.50 / 0.70
      - at most 10
      - 1.20 (1 GHz/V), 0.36 (6 GHz/V)
    * - freq_error_ppm at tt / ss / ff
-     - 0.10 / 0.02 / 0.39
-     - 0.12 / 1.68 / 0.03
-     - 0.30 / 0.01 / 0.11
-     - 0.39 / 0.09 / 0.10
+     - 0.87 / 0.07 / 0.04
+     - 0.08 / 0.41 / 0.67
+     - 0.25 / 0.39 / 0.07
+     - 0.67 / 0.69 / 0.02
      - at most 100
      -
    * - Settled VCTRL at tt / ss / ff (V)
@@ -237,14 +257,14 @@ The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 at 
      -
      - 0.600 at tt
    * - Static phase offset at tt / ss / ff (ps)
-     - -96 / -68 / -85
-     - -96 / -68 / -85
-     - -87 / -62 / -75
-     - -87 / -62 / -75
+     - +103 / +108 / +88
+     - +103 / +108 / +88
+     - +115 / +115 / +117
+     - +115 / +115 / +118
      -
      -
 
-The divider edge leads the reference edge by 62 to 96 ps at lock, which sets the UP and DN pulses apart by that much around the 300 ps overlap. On the schematic the same bench gives -24 ps at tt, so most of the offset comes from the extracted wiring of the switches and the dump node. The lock at 1 GHz/V on the extracted cells overshoots to +0.7 % and then undershoots to -0.11 % near 2.4 us, which is what sets its lock time. The figure below is written by ``lagoon plot-lock`` from the tt runs of pll-a.
+The divider edge lags the reference edge by 88 to 118 ps at lock, which sets the UP and DN pulses apart by that much around the 300 ps overlap. With the five-transistor follower, whose DUMP sat 60 mV above OUT, it led by 62 to 96 ps (pll-a -96 / -68 / -85 ps, pll-b -87 / -62 / -75 ps at tt / ss / ff). On the schematic the same bench gives +20 ps at tt against -24 ps before, so the extracted cell adds about +80 ps now against about -70 ps before; what in the extracted wiring sets that part is not traced yet. With the five-transistor follower the lock at 1 GHz/V on the extracted cells overshot to +0.7 % and then undershot to -0.11 % near 2.4 us, which set its lock time of 2.42 us (pll-a, tt); with the new follower it locks in 1.40 us. The figure below is written by ``lagoon plot-lock`` from the tt runs of pll-a with the five-transistor follower.
 
 .. image:: lock_a_tt.png
 
@@ -270,7 +290,7 @@ The reference spur below comes from ``signoff run`` of pll-a and pll-b on 2026-1
 6.3 Event model against the bench
 ---------------------------------
 
-On the schematic of plan a at tt, the bench locks in 1.34 us at 1 GHz/V against the event model's 1.20 us, within the 15 % that the tests hold, and settles at 0.6000 V at both gains against 0.600 V. At 6 GHz/V it locks in 0.50 us against 0.36 us, 39 % apart (``miss:sizing:lock_time_fast``). The event model has an ideal pump and exact edges, while the bench has the transistor pump, its switching delays and the edge timing noise above. The extracted cells lock 1.8 to 2.1 times slower than the model at 1 GHz/V and 1.2 to 1.5 times at 6 GHz/V, which is not held by any test.
+On the schematic of plan a at tt, the bench locks in 1.30 us at 1 GHz/V against the event model's 1.20 us, within the 15 % that the tests hold, and settles at 0.6000 V at both gains against 0.600 V. At 6 GHz/V it locks in 0.62 us against 0.36 us, 73 % apart (``miss:sizing:lock_time_fast``; 0.50 us with the five-transistor follower). The event model has an ideal pump and exact edges, while the bench has the transistor pump, its switching delays and the edge timing noise above. The extracted cells lock 1.2 to 1.7 times slower than the model at 1 GHz/V and 1.4 to 1.9 times at 6 GHz/V, which is not held by any test.
 
 The VCO and divider alone give the divided period of a fixed control voltage exactly (19.920319 ns at 1 GHz/V and 19.531250 ns at 6 GHz/V, 10 mV above vdd/2, against N / (f_LO + Kvco 0.01 V)), and a higher VCTRL gives a shorter period (``tests/test_lock_ngspice.py``).
 
