@@ -46,7 +46,7 @@ install:
 # ==============================================================================
 size: $(SIZES)
 
-$(SIZES): $(PLAN_FILE) $(wildcard lagoon/*.py) lagoon/data/sg13g2.json
+$(SIZES): $(PLAN_FILE) $(wildcard lagoon/*.py) $(wildcard lagoon/data/*.json)
 	$(PYTHON) -m lagoon size $< --out $(BUILD)
 
 # ==============================================================================

@@ -80,9 +80,11 @@ The rule refuses the 40 um by 1 um source at 50 uA of finding R7, which is W/L 8
 
 The filter is R in series with C1, both in parallel with C2. Its impedance is solved from the nodal equations with sympy and lambdified. The open loop is Icp Z(s) Kvco / (N s) with Kvco in Hz/V. Every margin is stated with the sampling delay of the phase detector, wc T_ref / 2.
 
-The loop is placed at the design gain of 2.45 GHz/V (the geometric mean of 1 and 6 GHz/V) with its zero and pole symmetric about the crossover, which gives R, C1 and C2 in closed form for a crossover and b = C1/C2. A grid of crossovers and b is checked for a margin of at least 45.2 degrees at 21 gains from 1 to 6 GHz/V and a crossover at 6 GHz/V of at most one tenth of the reference. The 0.2 degree over the target of 45 degrees keeps the filter inside the target after R and the capacitors are rounded to drawn geometry. The candidates that pass are taken in order of C1 + C2, and the first whose event model locks within 5 us at 1 and at 6 GHz/V, with the per-cycle error below 0.05 % over the last 2 us of a 20 us run, is kept. The drawn filter is then evaluated again and must meet every target.
+The loop is placed at the design gain of 2.45 GHz/V (the geometric mean of 1 and 6 GHz/V) with its zero and pole symmetric about the crossover, which gives R, C1 and C2 in closed form for a crossover and b = C1/C2. A grid of crossovers and b is checked for a margin of at least 45.2 degrees at 21 gains from 1 to 6 GHz/V, at tt, ss and ff, and a crossover at 6 GHz/V of at most one tenth of the reference at tt. At each corner the pump current is the characterised stacks' mean of UP and DN at mid-window, and R and the capacitors take the kit's rppd and cap_cmim values of that corner (ss is about 12 % high in R and 10 % in C, which raises the crossover and costs about 6 degrees at 6 GHz/V). A filter sized at tt alone kept 45.2 degrees at tt but only 38.9 degrees at ss, so the corner check made C1 + C2 of plan a grow from 14.4 to 20.9 pF. The 0.2 degree over the target of 45 degrees keeps the filter inside the target after R and the capacitors are rounded to drawn geometry. The candidates that pass are taken in order of C1 + C2, and the first whose event model locks within 5 us at 1 and at 6 GHz/V, with the per-cycle error below 0.05 % over the last 2 us of a 20 us run, is kept. The drawn filter is then evaluated again and must meet every target.
 
-The event model has a phase-frequency detector with a reset delay of 300 ps, the pump's UP and DN currents at tt and vdd/2, the filter's exact state solution between events and the VCO and divider as a phase integrator started 3 % below the LO. Each divider edge is found by root finding on the closed-form phase, and lock time is the last edge at which the per-cycle divided frequency is more than 0.1 % off.
+The event model has a phase-frequency detector with a reset delay of 300 ps, the pump's UP and DN currents at tt and vdd/2, the pump's measured net charge per cycle spread over the reset pulse, the filter's exact state solution between events and the VCO and divider as a phase integrator started 3 % below the LO. Each divider edge is found by root finding on the closed-form phase, and lock time is the last edge at which the per-cycle divided frequency is more than 0.1 % off.
+
+The pump's net charge per cycle comes from ``python3 -m lagoon.pumpcharge``, which drives the extracted charge_pump of plan a from the lock bench's phase detector with REF and DIV edges together and OUT held at vdd/2, and takes the charge into OUT over 20 reference periods after 10 of settling. A second run with DIV 4 ns late checks the sense and scale: it adds 0.7 of Icp times the delay, because the DN switch's charge sharing after a long UP pulse differs from that of coincident edges. The result is written to ``lagoon/data/pump_charge.json``, which sizing reads. With the rail-to-rail follower the pump takes -1.41 fC per cycle at tt (-1.29 fC at ss, -1.32 fC at ff). In the event model this charge is cancelled at lock by a pulse of Icp for q / Icp, so it sets the static phase offset (141 ps predicted), and the model's VCTRL gives the predicted reference spur with the bench's own measurement.
 
 C1 and C2 are drawn as arrays of equal cap_cmim squares of at most 30 um, and R as an rppd 0.5 um wide.
 
