@@ -224,7 +224,7 @@ The phase detector sees each edge at the first time point past it, so its edges 
 6.2 Results
 -----------
 
-The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 with the rail-to-rail dump follower, on the extracted cells with their units merged. Every lock row is met, and both configurations end SIGNOFF OPEN only on the pending ref_spur rows. The predictions are the event model's, at tt.
+The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 at commit 654c69b with the pump charge data of the next commit, with the rail-to-rail dump follower and the loop sized for its margin at every corner (Section 3), on the extracted cells with their units merged. Every lock row is met for both plans, and the reference spur row is met at every corner and gain of plan a. Plan b misses the spur row at 6 GHz/V at ss and ff by 0.01 and 0.17 dB, and pll-b ends SIGNOFF OPEN on ``pll-b:spec:ref_spur*``. The predictions are the event model's at tt.
 
 .. list-table::
    :header-rows: 1
@@ -238,61 +238,65 @@ The figures below come from ``signoff run`` of pll-a and pll-b on 2026-12-22 wit
      - Limit
      - Predicted (a and b)
    * - lock_time_us at tt / ss / ff
-     - 1.40 / 1.48 / 1.84
-     - 0.62 / 0.50 / 0.66
-     - 1.44 / 1.50 / 1.98
-     - 0.64 / 0.50 / 0.70
+     - 1.88 / 1.86 / 1.68
+     - 0.70 / 0.42 / 0.78
+     - 1.94 / 1.92 / 1.72
+     - 0.74 / 0.52 / 0.82
      - at most 10
-     - 1.20 (1 GHz/V), 0.36 (6 GHz/V)
+     - 1.50 (1 GHz/V), 0.34 (6 GHz/V)
    * - freq_error_ppm at tt / ss / ff
-     - 0.87 / 0.07 / 0.04
-     - 0.08 / 0.41 / 0.67
-     - 0.25 / 0.39 / 0.07
-     - 0.67 / 0.69 / 0.02
+     - 0.18 / 0.59 / 0.63
+     - 0.35 / 0.39 / 0.14
+     - 0.04 / 0.08 / 0.01
+     - 1.03 / 0.30 / 0.79
      - at most 100
      -
-   * - Settled VCTRL at tt / ss / ff (V)
-     - 0.600 / 0.540 / 0.660
-     - 0.600 / 0.540 / 0.660
-     - 0.600 / 0.540 / 0.660
-     - 0.600 / 0.540 / 0.660
-     -
-     - 0.600 at tt
+   * - ref_spur_dbc at tt / ss / ff
+     - -68.0 / -68.4 / -66.3
+     - -52.5 / -52.9 / -50.8
+     - -65.6 / -65.6 / -65.4
+     - -50.0 / -50.0 / -49.8
+     - at most -50
+     - -62.0 and -46.5 (a), -58.6 and -43.0 (b)
    * - Static phase offset at tt / ss / ff (ps)
-     - +103 / +108 / +88
-     - +103 / +108 / +88
-     - +115 / +115 / +117
-     - +115 / +115 / +118
+     - +109 / +112 / +103
+     - +110 / +112 / +103
+     - +126 / +120 / +143
+     - +126 / +120 / +143
      -
-     -
+     - +141
 
-The divider edge lags the reference edge by 88 to 118 ps at lock, which sets the UP and DN pulses apart by that much around the 300 ps overlap. With the five-transistor follower, whose DUMP sat 60 mV above OUT, it led by 62 to 96 ps (pll-a -96 / -68 / -85 ps, pll-b -87 / -62 / -75 ps at tt / ss / ff). On the schematic the same bench gives +20 ps at tt against -24 ps before, so the extracted cell adds about +80 ps now against about -70 ps before; what in the extracted wiring sets that part is not traced yet. With the five-transistor follower the lock at 1 GHz/V on the extracted cells overshot to +0.7 % and then undershot to -0.11 % near 2.4 us, which set its lock time of 2.42 us (pll-a, tt); with the new follower it locks in 1.40 us. The figure below is written by ``lagoon plot-lock`` from the tt runs of pll-a with the five-transistor follower.
+The current match bench of the same runs gives cp_mismatch 0.42 / 0.82 / 0.48 %, icp_error 0.42 / 0.84 / 0.46 % and dump_offset_mv 3.29 / 4.93 / 2.53 mV at tt / ss / ff for both plans, so the follower holds DUMP within 10 mV of OUT over the whole window at every corner. Over the 40 mismatch samples at tt the dump offset spreads more, with a median of 5.8 mV and a worst of 18.4 mV, which no target covers yet.
+
+The divider edge lags the reference edge by 103 to 143 ps at lock. With the five-transistor follower, whose DUMP sat 60 mV above OUT, it led by 62 to 96 ps. The figure below is written by ``lagoon plot-lock`` from the tt runs of pll-a with the five-transistor follower and the loop sized at tt alone, and has not been drawn again.
 
 .. image:: lock_a_tt.png
 
-The reference spur below comes from ``signoff run`` of pll-a and pll-b on 2026-12-22 at the commit that adds ref_spur_dbc, with the step of Section 6.1. At 6 GHz/V it misses the -50 dBc row at every corner of both plans, and it meets it at 1 GHz/V. Both runs end SIGNOFF OPEN on ``pll:spec:ref_spur*``; every other row is met.
+The spur was reduced in the steps below, each measured by ``signoff run`` of both plans on 2026-12-22. The loop keeps at least 45 degrees of margin with the sampling delay at every gain from 1 to 6 GHz/V in each step.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 15
+   :widths: 40 30 30
 
-   * - ref_spur_dbc at tt / ss / ff
-     - 1 GHz/V
-     - 6 GHz/V
-     - Limit
-   * - Plan a
-     - -58.2 / -61.4 / -56.0
-     - -42.7 / -45.9 / -40.4
-     - at most -50
-   * - Plan b
-     - -55.6 / -58.7 / -53.6
-     - -40.0 / -43.2 / -38.0
-     - at most -50
+   * - Step
+     - Plan a, worst at 6 GHz/V
+     - Plan b, worst at 6 GHz/V
+   * - Five-transistor follower, loop sized at tt (C2 0.47 and 0.31 pF)
+     - -40.4 dBc (ff)
+     - -38.0 dBc (ff)
+   * - Rail-to-rail follower, loop sized at tt
+     - not measured by itself
+     - not measured by itself
+   * - Rail-to-rail follower, loop sized at every corner (C1 20.5 pF, C2 0.37 pF for plan a)
+     - -50.8 dBc (ff)
+     - -49.8 dBc (ff)
+
+A larger C2 or a third pole was not tried. The margin at ss and 6 GHz/V is the binding target (45.3 degrees), and a third pole at half the reference would take about 12 degrees from it at the ss crossover of 5.4 MHz, so either needs a slower loop and more capacitance.
 
 6.3 Event model against the bench
 ---------------------------------
 
-On the schematic of plan a at tt, the bench locks in 1.30 us at 1 GHz/V against the event model's 1.20 us, within the 15 % that the tests hold, and settles at 0.6000 V at both gains against 0.600 V. At 6 GHz/V it locks in 0.62 us against 0.36 us, 73 % apart (``miss:sizing:lock_time_fast``; 0.50 us with the five-transistor follower). The event model has an ideal pump and exact edges, while the bench has the transistor pump, its switching delays and the edge timing noise above. The extracted cells lock 1.2 to 1.7 times slower than the model at 1 GHz/V and 1.4 to 1.9 times at 6 GHz/V, which is not held by any test.
+The event model now takes the pump's measured net charge per cycle (Section 3). Against the extracted bench at tt of Section 6.2 it locks in 1.50 us at 1 GHz/V against 1.88 us (a) and 1.94 us (b), and in 0.34 us at 6 GHz/V against 0.70 and 0.74 us, each outside the 20 % that ``tests/test_lock_prediction.py`` asks (``miss:sizing:lock_time_extracted``). It settles 141 ps late, against the bench's 110 ps (a, outside 20 %, ``miss:sizing:static_offset_prediction``) and 126 ps (b, inside). Its spur at 6 GHz/V, -46.5 and -43.0 dBc, lies 6.1 and 7.0 dB above the bench's -52.5 and -50.0 dBc (``miss:sizing:spur_prediction``, 3 dB asked), so the prediction errs on the safe side. The model spreads the pump's charge evenly over the 300 ps reset pulse, while the extracted pump delivers it as edges at the switch transitions, some of whose fundamental cancels. The schematic comparison of ``tests/test_lock_ngspice.py`` (1 GHz/V held within 15 %, 6 GHz/V listed under ``miss:sizing:lock_time_fast``) was last read on the loop sized at tt alone.
 
 The VCO and divider alone give the divided period of a fixed control voltage exactly (19.920319 ns at 1 GHz/V and 19.531250 ns at 6 GHz/V, 10 mV above vdd/2, against N / (f_LO + Kvco 0.01 V)), and a higher VCTRL gives a shorter period (``tests/test_lock_ngspice.py``).
 

@@ -160,6 +160,8 @@ The top cell is drawn for every plan that sizes. The two mixers sit side by side
 
 A plan whose block still does not fit is drawn larger. ``lagoon size`` and the generator both print the drawn outline and the area target that it misses, and ``sizes.json`` holds the outline, the area and ``fits_box``. The floorplan module repeats the generator's placement, so its outline is the drawn one. ``tests/test_layout_range.py`` builds the top cell of plans at the corners of the range and of one folded plan, and holds each estimate to its GDS within 3 %. The outlines, verdicts and figures of the plans of ``tests/cases/plans/sweep_*.toml`` are in ``doc/sweep.rst``, written by ``make sweep``.
 
+The sweep of 2026-12-22 ran the downconverter of eleven plans at commits 44cd27a to 7fb8bff, whose downconverter code is the same but for the one-finger gate pad of sweep_if50, which was run again after it. Every downconverter passes but that of sweep_if200_high, whose planted fault leaves 30.05 dB, not below 30 (``miss:sweep:sweep_if200_high_fault``). Its PLL runs came after the rail-to-rail follower and the corner-margin loop, on a machine loaded with other runs. Their FAIL verdicts come from the reference spur row, which then still covered every plan while the spur passed, and from lock runs that passed the bench's old 10 minute limit (``miss:sweep:lock_timeouts``). The sweep was stopped before the PLL runs of three plans (``miss:sweep:pll_not_run``), so ``doc/sweep.rst`` holds nine of the twelve plans.
+
 The fold serves the plans with a long bias resistor, at an LO below about 2.5 GHz. Low IFs (50 to 100 MHz) need a filter of up to 136 um on a side, and IFs of 400 MHz and above need mixers wider than the box allows beside a 46 to 53 um centre gap, so those blocks are drawn larger and listed.
 
 5. Faults

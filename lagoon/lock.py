@@ -179,17 +179,21 @@ def simulate(r_ohm, c1_f, c2_f, kvco_hz_per_v, division, reference_hz, lo_hz, vd
                numpy.array(phases))
 
 
-def phase_at(run, times_s):
-    """VCO phase in cycles at each time, from the closed form of its segment."""
+def _segments(run, times_s, caller, side):
+    """Times, the segment that holds each and the time elapsed in it."""
     times = numpy.asarray(times_s, dtype=float)
     if times.size == 0 or not numpy.all(numpy.isfinite(times)):
-        raise LockError("phase_at: times must be a non-empty list of numbers")
+        raise LockError(f"{caller}: times must be a non-empty list of numbers")
     if times.min() < 0.0 or times.max() > run.run_s:
-        raise LockError(f"phase_at: times must lie within the run of {run.run_s * 1e6:g} us")
+        raise LockError(f"{caller}: times must lie within the run of {run.run_s * 1e6:g} us")
+    index = numpy.maximum(numpy.searchsorted(run.starts_s, times, side=side) - 1, 0)
+    return times, index, times - run.starts_s[index]
 
+
+def phase_at(run, times_s):
+    """VCO phase in cycles at each time, from the closed form of its segment."""
     # A time on an event takes the closed form of the segment that ends there
-    index = numpy.maximum(numpy.searchsorted(run.starts_s, times, side="left") - 1, 0)
-    elapsed = times - run.starts_s[index]
+    times, index, elapsed = _segments(run, times_s, "phase_at", "left")
     integral = _integral(run.r_ohm, run.c1_f, run.c2_f, run.charges_c[index], run.differences_v[index],
                          run.currents_a[index], elapsed)
     offset = run.lo_hz - run.kvco_hz_per_v * run.vdd_v / 2.0
@@ -198,13 +202,7 @@ def phase_at(run, times_s):
 
 def vctrl_at(run, times_s):
     """VCTRL at each time, from the closed form of its segment."""
-    times = numpy.asarray(times_s, dtype=float)
-    if times.size == 0 or not numpy.all(numpy.isfinite(times)):
-        raise LockError("vctrl_at: times must be a non-empty list of numbers")
-    if times.min() < 0.0 or times.max() > run.run_s:
-        raise LockError(f"vctrl_at: times must lie within the run of {run.run_s * 1e6:g} us")
-    index = numpy.maximum(numpy.searchsorted(run.starts_s, times, side="right") - 1, 0)
-    elapsed = times - run.starts_s[index]
+    times, index, elapsed = _segments(run, times_s, "vctrl_at", "right")
     total = run.c1_f + run.c2_f
     tau = run.r_ohm * run.c1_f * run.c2_f / total
     current = run.currents_a[index]
