@@ -156,3 +156,8 @@ The loop was worked through with a continuous-time model and an event model, and
      - minor
      - The four IN routes are drawn to one length on Metal5 over a grounded Metal4 strip and the four OUT routes to one length on Metal3 under a grounded Metal4 cover, each ending in the same stack and TopMetal1 feed. The filter is placed mirrored so that its north pins need no crossing, the filter's OUT wire is covered and its IN channel shielded, and its resistors stand 4 um below the IN channel. The downconverter is extracted with wire resistance. The tool's node allowance is built from the drawn cells and routes and the kit's extraction rules, and the resistor width is sized on the 2.5th percentile of 400 draws.
      - ``tests/test_route_match.py`` (the four IN routes of the built top cell within 0.5 um of each other for both plans; the extracted capacitance of IN0 to IN3 and of OUT0 to OUT3 within 2 %, a listed miss under ``miss:layout:extracted_caps_alike``), ``tests/test_parasitics.py`` (the allowance against the extracted capacitance of one node), ``tests/test_prediction.py`` (extracted tt and signoff's worst of 40 within 1 dB of the tool, listed misses under ``miss:sizing:irr_tt_prediction`` and ``miss:sizing:irr_mc_prediction``), and the ``[[fault]]`` entry filter_resistor_30, still caught on both plans.
+   * - R22
+     - The PLL sizing page gave the pump's window as 0.27 to 0.99 V at every supply and its loop table sized at tt alone (38.9 degrees at ss).
+     - minor
+     - Window given in vdd; loop rows regenerated.
+     - No test; documents only.

@@ -40,7 +40,7 @@ The table below gives where each part lives.
 
 IREF is mirrored by cascoded nMOS sources into the DN stack and into a leg that feeds the pMOS reference, which is mirrored into the UP stack. Each cascode is biased by an rppd in the reference branch (a Sooch cascode), so the source devices keep their drain voltage near that of the reference while the output moves over the window. The stacks steer their current either to OUT or to a dump node through switch pairs driven by UP and UPB, DN and DNB. A follower holds the dump node (DUMP) at OUT, so the off side's current keeps flowing and no charge is shared with OUT when a switch turns on.
 
-The follower is a two-stage amplifier in unity feedback with both an nMOS and a pMOS input pair, because neither pair alone covers the window of 0.27 to 0.99 V at both supply ends. The pMOS pair MP7, MP8 (tail MP9 on PBIAS) works into the nMOS mirror MN12, MN13. The nMOS pair MN9, MN10 (tail MN11 on NBIAS) works into the pMOS diodes MP10, MP11, which MP12 and MP13 mirror into the same two nodes, so the two pairs' currents add at DRIVE. DRIVE sets the common-source nMOS MN14 against the pMOS source MP14 (on PBIAS) at DUMP, and the Miller capacitor CC (cap_cmim) runs from DRIVE to DUMP. MP14 carries twice the pump current, so MN14 can sink or source the steered pump current with its gate near the mirror's own gate voltage, which keeps the systematic offset small. The follower takes about 26 uA from VDD at vdd/2 (tt, ss and ff), no new pin and no bias of its own.
+The follower is a two-stage amplifier in unity feedback with both an nMOS and a pMOS input pair, because neither pair alone covers the window of 0.25 to 0.75 vdd (0.27 to 0.81 V at 1.08 V, 0.33 to 0.99 V at 1.32 V) at both supply ends. The pMOS pair MP7, MP8 (tail MP9 on PBIAS) works into the nMOS mirror MN12, MN13. The nMOS pair MN9, MN10 (tail MN11 on NBIAS) works into the pMOS diodes MP10, MP11, which MP12 and MP13 mirror into the same two nodes, so the two pairs' currents add at DRIVE. DRIVE sets the common-source nMOS MN14 against the pMOS source MP14 (on PBIAS) at DUMP, and the Miller capacitor CC (cap_cmim) runs from DRIVE to DUMP. MP14 carries twice the pump current, so MN14 can sink or source the steered pump current with its gate near the mirror's own gate voltage, which keeps the systematic offset small. The follower takes about 26 uA from VDD at vdd/2 (tt, ss and ff), no new pin and no bias of its own.
 
 The bias devices are 1 um long against the pump's source lengths, so their widths come from ngspice runs at every corner rather than from the sources' W/L. At 10 uA the open loop has 47 to 58 dB of gain and a phase margin of 60 to 65 degrees at 13 to 29 MHz on the schematic (an AC run with the loop broken at the inverting inputs), and DUMP stays within 5 mV of OUT over the window in both switch states (Section 5).
 
@@ -91,7 +91,7 @@ C1 and C2 are drawn as arrays of equal cap_cmim squares of at most 30 um, and R 
 4. Sizes and predicted figures
 ==============================
 
-The sizes below are the output of ``lagoon size plans/a.toml`` and ``lagoon size plans/b.toml`` at commit 1ac97c4, run on 2026-12-22. The pump's sizes do not depend on the plan, so both plans carry the same pump.
+The sizes below are the output of ``lagoon size plans/a.toml`` and ``lagoon size plans/b.toml`` at commit a42603e, run on 2026-12-23. The pump's sizes do not depend on the plan, so both plans carry the same pump.
 
 .. list-table::
    :header-rows: 1
@@ -131,29 +131,29 @@ The sizes below are the output of ``lagoon size plans/a.toml`` and ``lagoon size
      - 27.3 um (14.0 kohm), 19.42 um (10.0 kohm)
      - same
    * - Loop filter R (rppd 0.5 um wide)
-     - 29.04 kohm, 56.91 um
-     - 42.98 kohm, 84.36 um
+     - 27.54 kohm, 53.95 um
+     - 40.75 kohm, 79.98 um
    * - C1
-     - 13.92 pF, 11 squares of 28.99 um
-     - 9.40 pF, 7 squares of 29.87 um
+     - 20.48 pF, 16 squares of 29.16 um
+     - 13.84 pF, 11 squares of 28.91 um
    * - C2
-     - 0.465 pF, one square of 17.56 um
-     - 0.314 pF, one square of 14.42 um
+     - 0.374 pF, one square of 15.74 um
+     - 0.253 pF, one square of 12.93 um
    * - Loop filter capacitor area
-     - 9,553 um2
-     - 6,454 um2
-   * - Crossover at 1 / 2.45 / 6 GHz/V
-     - 0.963 / 2.191 / 4.982 MHz
-     - 0.963 / 2.191 / 4.983 MHz
-   * - Margin with delay at 1 / 2.45 / 6 GHz/V
-     - 59.8 / 61.7 / 45.3 degrees
-     - 59.8 / 61.7 / 45.3 degrees
-   * - Least margin over 21 gains
-     - 45.3 degrees at 6 GHz/V
-     - 45.3 degrees at 6 GHz/V
+     - 13,853 um2
+     - 9,361 um2
+   * - Crossover at 1 / 2.45 / 6 GHz/V (tt, 10 uA)
+     - 0.901 / 2.108 / 4.936 MHz
+     - 0.901 / 2.108 / 4.936 MHz
+   * - Margin with delay at 1 / 2.45 / 6 GHz/V (tt, 10 uA)
+     - 66.1 / 67.2 / 51.5 degrees
+     - 66.1 / 67.2 / 51.5 degrees
+   * - Least margin over 21 gains at tt, ss and ff
+     - 45.27 degrees at ss, 6 GHz/V
+     - 45.26 degrees at ss, 6 GHz/V
    * - Predicted lock time at 1 / 6 GHz/V
-     - 1.20 / 0.36 us
-     - 1.20 / 0.36 us
+     - 1.50 / 0.34 us
+     - 1.50 / 0.34 us
    * - Settled control voltage at 1 / 6 GHz/V
      - 0.600 / 0.600 V
      - 0.600 / 0.600 V
@@ -161,12 +161,12 @@ The sizes below are the output of ``lagoon size plans/a.toml`` and ``lagoon size
      - 0.0095 % of the pump current
      - same
 
-Both plans land on the same crossover and b, because N only scales R and the capacitors. At both plans the loop sits on the margin target and the crossover limit at 6 GHz/V, and lock does not decide the choice.
+Both plans land on the same crossover and b, because N only scales R and the capacitors. At both plans the loop sits on the margin target of 45.2 degrees at ss and 6 GHz/V and on the crossover limit of 5 MHz at tt and 6 GHz/V (the next crossover of the grid would give 5.03 MHz), and lock does not decide the choice.
 
 5. Measured figures
 ===================
 
-The measured figures come from ``signoff run signoff/pll.toml`` and ``signoff run signoff/pll.toml -D plan=b`` on 2026-12-22 with the rail-to-rail dump follower, on the extracted charge_pump (capacitance only) with its parallel transistor units merged (Section 8). Both plans give the same figures, because the pump is the same. The predictions are those of ``sizes.json``, which come from the characterised stacks, not from the extracted cell.
+The measured figures come from ``signoff run signoff/pll.toml`` and ``signoff run signoff/pll.toml -D plan=b`` on 2026-12-22 with the rail-to-rail dump follower, on the extracted charge_pump (capacitance only) with its parallel transistor units merged (Section 8). Both plans give the same figures, because the pump is the same. mismatch_pct and dump_offset_mv are taken over the window of 0.25 to 0.75 vdd, icp_error_pct at vdd/2. The predictions are those of ``sizes.json``, which come from the characterised stacks, not from the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +201,7 @@ The measured figures come from ``signoff run signoff/pll.toml`` and ``signoff ru
      - 5.8 mV, 18.4 mV
      -
 
-The stretch row of 1 % is met at every corner (0.82 % at ss). The worst of 40 samples is 0.94 % (1.13 % with the five-transistor follower, whose DUMP sat 60 mV above OUT at vdd/2). The prediction and the measurement draw different samples, so only their spread can be compared. On the extracted netlist before its units were merged, the worst sample was 1.33 % and the median 0.51 %, because each unit then drew its own mismatch. The charge_pump cell is 144.9 um by 165.5 um (24,003 um2 from sign-off, against 19,871 um2 with the five-transistor follower); the follower's two rows and the capacitor's row under the sources add the height. The loop_filter cell places C1 and C2 as one array of cap_cmim squares beside R, 100.3 um by 128.6 um for plan a (12,902 um2) and 102.9 um by 100.4 um for plan b (10,343 um2). Its Metal5 and TopMetal1 cover about 90 % and 73 % of the cell, over the kit's chip-level density limits of 60 % and 70 %, which sign-off does not judge on this cell and which must be met when the PLL is placed beside the mixer.
+The stretch row of 1 % is met at every corner (0.82 % at ss). The worst of 40 samples is 0.94 % (1.13 % with the five-transistor follower, whose DUMP sat 60 mV above OUT at vdd/2). The prediction and the measurement draw different samples, so only their spread can be compared. On the extracted netlist before its units were merged, the worst sample was 1.33 % and the median 0.51 %, because each unit then drew its own mismatch. The charge_pump cell is 144.9 um by 165.5 um (24,003 um2 from sign-off, against 19,871 um2 with the five-transistor follower); the follower's two rows and the capacitor's row under the sources add the height. The loop_filter cell places C1 and C2 as one array of cap_cmim squares beside R, 131.8 um by 146.8 um for plan a (19,351 um2) and 100.1 um by 128.3 um for plan b (12,839 um2), as ``make layout`` draws them at commit a42603e. Its Metal5 and TopMetal1 cover 82 % and 71 % of the cell for plan a and 90 % and 72 % for plan b, over the kit's chip-level density limits of 60 % and 70 %, which sign-off does not judge on this cell and which must be met when the PLL is placed beside the mixer.
 
 dump_offset_mv is the largest distance of DUMP from OUT over the window and both switch states. It holds 10 mV at every corner, but over the 40 mismatch samples 10 lie above 10 mV, because the follower's pairs and mirrors are drawn small (1 to 4 um2 of gate each). The follower's devices are not in the pump's random sizing (Section 2.3).
 
@@ -399,7 +399,7 @@ The merged device carries its units' drain current exactly. Its gate-to-drain ch
 9. Limits and listed misses
 ===========================
 
-A 10 MHz reference, inside the plan range, does not size (``miss:sizing:loop_reference_10mhz``). The crossover at 6 GHz/V is held to one tenth of the reference, so the crossover at 1 GHz/V is near one fiftieth of it, and lock takes about 60 reference cycles at 1 GHz/V. At 10 MHz the best candidate locks in 6.0 us against the 5 us target. A 12 MHz reference fails with the message of the lock target and 12.5 MHz sizes (``tests/test_sizing_range.py``).
+A 10 MHz reference, inside the plan range, does not size (``miss:sizing:loop_reference_10mhz``). The crossover at 6 GHz/V is held to one tenth of the reference, so the crossover at 1 GHz/V is near one fiftieth of it, and lock takes about 60 reference cycles at 1 GHz/V. At 10 MHz the best candidate locks in 7.40 us against the 5 us target. With the margin held at ss and ff too, 12 MHz and 12.5 MHz fail with the message of the lock target (6.17 and 5.92 us, ``miss:sizing:loop_reference_12_5mhz``, ``tests/test_sizing_range.py``), and 15 MHz at an LO of 2.4 GHz sizes (4.93 us), each from ``lagoon size`` at commit a42603e.
 
 The linear closed loop with a Pade delay overstates the event model's per-cycle overshoot by 13 % at 2.45 GHz/V and by 2.2 times at 6 GHz/V, with the peak times within 8 % (``miss:sizing:loop_linear_fast``). The event model was held to a fixed-step integration of the same equations (edges within about 4 ps), so the gap lies between the two models, not in the arithmetic.
 
