@@ -40,7 +40,7 @@ The table below gives where each part lives.
 
 IREF is mirrored by cascoded nMOS sources into the DN stack and into a leg that feeds the pMOS reference, which is mirrored into the UP stack. Each cascode is biased by an rppd in the reference branch (a Sooch cascode), so the source devices keep their drain voltage near that of the reference while the output moves over the window. The stacks steer their current either to OUT or to a dump node through switch pairs driven by UP and UPB, DN and DNB. A follower holds the dump node (DUMP) at OUT, so the off side's current keeps flowing and no charge is shared with OUT when a switch turns on.
 
-The follower is a two-stage amplifier in unity feedback with both an nMOS and a pMOS input pair, because neither pair alone covers the window of 0.25 to 0.75 vdd (0.27 to 0.81 V at 1.08 V, 0.33 to 0.99 V at 1.32 V) at both supply ends. The pMOS pair MP7, MP8 (tail MP9 on PBIAS) works into the nMOS mirror MN12, MN13. The nMOS pair MN9, MN10 (tail MN11 on NBIAS) works into the pMOS diodes MP10, MP11, which MP12 and MP13 mirror into the same two nodes, so the two pairs' currents add at DRIVE. DRIVE sets the common-source nMOS MN14 against the pMOS source MP14 (on PBIAS) at DUMP, and the Miller capacitor CC (cap_cmim) runs from DRIVE to DUMP. MP14 carries twice the pump current, so MN14 can sink or source the steered pump current with its gate near the mirror's own gate voltage, which keeps the systematic offset small. The follower takes about 26 uA from VDD at vdd/2 (tt, ss and ff), no new pin and no bias of its own.
+The follower is a two-stage amplifier in unity feedback with both an nMOS and a pMOS input pair, because neither pair alone covers the window of 0.25 to 0.75 vdd (0.27 to 0.81 V at 1.08 V, 0.33 to 0.99 V at 1.32 V). The pMOS pair MP7, MP8 (tail MP9 on PBIAS) works into the nMOS mirror MN12, MN13. The nMOS pair MN9, MN10 (tail MN11 on NBIAS) works into the pMOS diodes MP10, MP11, which MP12 and MP13 mirror into the same two nodes, so the two pairs' currents add at DRIVE. DRIVE sets the common-source nMOS MN14 against the pMOS source MP14 (on PBIAS) at DUMP, and the Miller capacitor CC (cap_cmim) runs from DRIVE to DUMP. MP14 carries twice the pump current, so MN14 can sink or source the steered pump current with its gate near the mirror's own gate voltage, which keeps the systematic offset small. The follower takes about 26 uA from VDD at vdd/2 (tt, ss and ff), no new pin and no bias of its own.
 
 The bias devices are 1 um long against the pump's source lengths, so their widths come from ngspice runs at every corner rather than from the sources' W/L. At 10 uA the open loop has 47 to 58 dB of gain and a phase margin of 60 to 65 degrees at 13 to 29 MHz on the schematic (an AC run with the loop broken at the inverting inputs), and DUMP stays within 5 mV of OUT over the window in both switch states (Section 5).
 
@@ -399,7 +399,7 @@ The merged device carries its units' drain current exactly. Its gate-to-drain ch
 9. Limits and listed misses
 ===========================
 
-A 10 MHz reference, inside the plan range, does not size (``miss:sizing:loop_reference_10mhz``). The crossover at 6 GHz/V is held to one tenth of the reference, so the crossover at 1 GHz/V is near one fiftieth of it, and lock takes about 60 reference cycles at 1 GHz/V. At 10 MHz the best candidate locks in 7.40 us against the 5 us target. With the margin held at ss and ff too, 12 MHz and 12.5 MHz fail with the message of the lock target (6.17 and 5.92 us, ``miss:sizing:loop_reference_12_5mhz``, ``tests/test_sizing_range.py``), and 15 MHz at an LO of 2.4 GHz sizes (4.93 us), each from ``lagoon size`` at commit a42603e.
+A 10 MHz reference, inside the plan range, does not size (``miss:sizing:loop_reference_10mhz``). The crossover at 6 GHz/V is held to one tenth of the reference, so the crossover at 1 GHz/V is near one fiftieth of it, and lock takes about 60 reference cycles at 1 GHz/V. At 10 MHz the best candidate locks in 7.40 us against the 5 us target. With the margin held at ss and ff too, 12 MHz and 12.5 MHz fail with the message of the lock target (6.17 and 5.92 us, ``miss:sizing:loop_reference_12_5mhz``, ``tests/test_sizing_range.py``), each from ``lagoon size`` at commit a42603e.
 
 The linear closed loop with a Pade delay overstates the event model's per-cycle overshoot by 13 % at 2.45 GHz/V and by 2.2 times at 6 GHz/V, with the peak times within 8 % (``miss:sizing:loop_linear_fast``). The event model was held to a fixed-step integration of the same equations (edges within about 4 ps), so the gap lies between the two models, not in the arithmetic.
 
