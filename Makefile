@@ -31,7 +31,7 @@ SWEEP_FILES_pll           := $(addprefix $(BUILD)/,netlist/charge_pump.spice net
                              bench/current_match.sp bench/lock.sp extracted/charge_pump.spice \
                              extracted/loop_filter.spice)
 
-.PHONY: all install size netlist layout extract study signoff sweep sweep-plan sweep-table test clean
+.PHONY: all install size netlist layout spacing extract study signoff sweep sweep-plan sweep-table test clean
 
 # ==============================================================================
 # Default: install, build plan a, sign off
@@ -89,6 +89,11 @@ $(BUILD)/gds/%.gds: layout/%.tcl $(wildcard layout/draw.tcl) layout/fix_gds.py $
 # The top cell places the Magic views that the cell generators leave behind
 $(BUILD)/gds/downconverter.gds: $(BUILD)/gds/ring_mixer.gds $(BUILD)/gds/polyphase_filter.gds
 
+# The kit's deck behind signoff flags M1.e, M1.f, Mn.e and Mn.f only where
+# one of the two lines is narrow, so two wide lines are judged here
+spacing: $(LAYOUTS)
+	$(PYTHON) -m lagoon.spacing $(LAYOUTS)
+
 # ==============================================================================
 # Extracted PLL cells with their parallel transistor units merged
 # ==============================================================================
@@ -115,7 +120,7 @@ $(BUILD)/study/rc_study.csv: $(PLAN_FILE) $(wildcard lagoon/*.py) lagoon/data/sg
 # ==============================================================================
 # Sign-off
 # ==============================================================================
-signoff: netlist layout extract
+signoff: netlist layout spacing extract
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml -D plan=$(PLAN) || status=1; \
 	done; exit $$status

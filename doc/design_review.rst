@@ -161,3 +161,8 @@ The loop was worked through with a continuous-time model and an event model, and
      - minor
      - Window given in vdd; loop rows regenerated.
      - No test; documents only.
+   * - R23
+     - Four Metal4 strip ends of the top cell stood 0.21 um from the IF rail stubs in every plan, and IN1's teeth 0.225 um under the RF rails in one plan, both lines wider than 0.39 um and side by side over 1.7 to 5.6 um, against 0.24 um of M4.e. The kit's deck that signoff runs flags M1.e, M1.f, Mn.e and Mn.f only beside a narrow line, so sign-off passed them.
+     - serious
+     - Strip ends beside a rail stub and the teeth's ceiling under the RF rails keep 0.24 um. ``python3 -m lagoon.spacing`` judges the four rules with the kit's values on every layout, and the rules stay open in ``signoff/pending`` as 'tool:' rows.
+     - ``tests/test_spacing.py`` (each rule just inside and past its width, space and run, wide lines in either order, a notch, the first reported strip end, the kit's values, and agreement with the kit's deck where it flags), ``tests/test_layout_range.py`` (the corner plans' top cells), and ``make spacing`` for both plans in ``.ci/run``.

@@ -34,7 +34,7 @@ Each bench was checked on ideal models in ``tests/test_bench_models.py``. An ide
 3. Results
 ==========
 
-The figures below come from ``signoff run signoff/downconverter.toml`` for downconverter-a and with ``-D plan=b`` for downconverter-b on 2026-12-22, the last runs of the matched top cell with the resistor width on the 2.5th percentile of 400 draws (1.7 um for plan a, 1.5 um for plan b). Mismatch columns give the worst of 40 samples at tt. Every binding row and every stretch row is met for both plans, and the planted resistor fault is caught on both, at ss with 28.66 dB (plan a) and 28.21 dB (plan b).
+The figures below come from ``signoff run signoff/downconverter.toml`` for downconverter-a and with ``-D plan=b`` for downconverter-b on 2026-12-24, with the resistor width on the 2.5th percentile of 400 draws (1.7 um for plan a, 1.5 um for plan b). Mismatch columns give the worst of 40 samples at tt. Every binding row and every stretch row is met for both plans, and the planted resistor fault is caught on both, at ss with 28.66 dB (plan a) and 28.21 dB (plan b).
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +53,8 @@ The figures below come from ``signoff run signoff/downconverter.toml`` for downc
      - 42.05 (43.80)
      - at least 30 (40)
    * - irr_db, plan b
-     - 43.43
-     - 44.96
+     - 43.42
+     - 44.97
      - 47.33
      - 40.43 (43.59)
      - at least 30 (40)
@@ -101,12 +101,12 @@ The tool predicts image rejection from the gain and phase error of the two paths
      - 45.05
      - 43.97
      - 45.00
-     - 43.43
+     - 43.42
    * - irr_db at ss and ff
      - 45.15, 45.17
      - 45.37, 47.52
      - 45.07, 45.08
-     - 44.96, 47.33
+     - 44.97, 47.33
    * - Worst of 40 samples
      - 43.27
      - 42.05
@@ -118,12 +118,12 @@ The tool predicts image rejection from the gain and phase error of the two paths
      - -0.45
      - -1.02
 
-The extracted figure at tt lies 1.08 dB (plan a) and 1.57 dB (plan b) below the prediction, against 1.9 and 2.5 dB before the routes were matched, and signoff's worst of 40 lies 1.2 and 2.9 dB below the tool's, against 2.6 and 3.0 dB before. Both stay outside the 1 dB target and are listed as ``miss:sizing:irr_tt_prediction`` and ``miss:sizing:irr_mc_prediction``. Signoff's 40 samples are not the tool's 40 draws, so the two worsts are compared only as figures of the same count.
+The extracted figure at tt lies 1.08 dB (plan a) and 1.58 dB (plan b) below the prediction, against 1.9 and 2.5 dB before the routes were matched, and signoff's worst of 40 lies 1.2 and 2.9 dB below the tool's, against 2.6 and 3.0 dB before. Both stay outside the 1 dB target and are listed as ``miss:sizing:irr_tt_prediction`` and ``miss:sizing:irr_mc_prediction``. Signoff's 40 samples are not the tool's 40 draws, so the two worsts are compared only as figures of the same count.
 
 5. Matched phases
 =================
 
-The table gives the drawn IN route of every phase and the extracted capacitance of each filter pin's net, summed over every capacitor that touches the net and its pieces, as ``tests/test_route_match.py`` reads them from a fresh build of each plan.
+The table gives the drawn IN route of every phase and the extracted capacitance of each filter pin's net, summed over every capacitor that touches the net and its pieces, as ``tests/test_route_match.py`` read them from a fresh build of each plan on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -139,13 +139,13 @@ The table gives the drawn IN route of every phase and the extracted capacitance 
      - 36.53 um
      - 34.81 um
    * - Extracted IN0, IN1, IN2, IN3
-     - 55.96, 56.23, 57.62, 58.54 fF
-     - 48.69, 47.90, 50.07, 52.05 fF
+     - 55.92, 56.18, 57.57, 58.50 fF
+     - 48.64, 47.84, 50.01, 52.00 fF
    * - Extracted OUT0 (IFP), OUT1, OUT2 (IFN), OUT3
-     - 14.94, 16.30, 15.60, 16.58 fF
+     - 14.94, 16.31, 15.60, 16.59 fF
      - 14.89, 16.34, 15.26, 16.65 fF
 
-The routes agree to the drawing grid. The extracted nets do not agree within 2 %: IN3, whose long straight run passes the block ring and the Q mixer's edge, carries 2.5 % (plan a) and 4.8 % (plan b) more than the mean of the four, and the dummy-loaded OUT1 and OUT3 carry about 1.4 fF more than IFP and IFN. This is listed as ``miss:layout:extracted_caps_alike``. Equal capacitance to ground barely moves the image rejection of a symmetric filter, so these differences cost far less than the couplings below.
+The routes agree to the drawing grid. The extracted nets do not agree within 2 %: IN3, whose long straight run passes the block ring and the Q mixer's edge, carries 2.6 % (plan a) and 4.8 % (plan b) more than the mean of the four, and the dummy-loaded OUT1 and OUT3 carry about 1.4 fF more than IFP and IFN. This is listed as ``miss:layout:extracted_caps_alike``. Equal capacitance to ground barely moves the image rejection of a symmetric filter, so these differences cost far less than the couplings below.
 
 Three attempts were made to bring the extracted figure at tt within 1 dB of the prediction. Each was measured with ``signoff sim`` of the conversion bench at tt on plan a.
 

@@ -158,7 +158,7 @@ With the drawn wiring the gain loss passes the rule's 2 dB at ss for both plans 
 
 The top cell is drawn for every plan that sizes. The two mixers sit side by side above the filter, and the centre gap between them widens until the four IN routes reach one length with their teeth. Where the block would stand taller than the 150 um box while it still has width to spare, the tool folds each bias resistor into equal rppd segments in series. The segments stand side by side in the bias row, share their guard ring lines and take the mixer's height down by most of the resistor's length. The tool takes the fewest segments whose block fits the box, or else the count whose block has the shortest longer side, and writes it as ``bias_segments``. The schematic keeps one resistor of the sized length, which LVS compares with the sum of the segments. Each extra segment adds one pair of heads, 140 ohm at tt for the 0.5 um bias width, which lowers the bias corner by a few per cent and is left out of the predictions.
 
-A plan whose block still does not fit is drawn larger. ``lagoon size`` and the generator both print the drawn outline and the area target that it misses, and ``sizes.json`` holds the outline, the area and ``fits_box``. The floorplan module repeats the generator's placement, so its outline is the drawn one. ``tests/test_layout_range.py`` builds the top cell of plans at the corners of the range and of one folded plan, and holds each estimate to its GDS within 3 %. The outlines, verdicts and figures of the plans of ``tests/cases/plans/sweep_*.toml`` are in ``doc/sweep.rst``, written by ``make sweep``.
+A plan whose block still does not fit is drawn larger. ``lagoon size`` and the generator both print the drawn outline and the area target that it misses, and ``sizes.json`` holds the outline, the area and ``fits_box``. The floorplan module repeats the generator's placement, so its outline is the drawn one. ``tests/test_layout_range.py`` builds the top cell of plans at the corners of the range and of one folded plan, holds each estimate to its GDS within 3 % and checks each GDS for the wide-line space rules with ``lagoon.spacing``. The outlines, verdicts and figures of the plans of ``tests/cases/plans/sweep_*.toml`` are in ``doc/sweep.rst``, written by ``make sweep``.
 
 The sweep of 2026-12-22 ran the downconverter of eleven plans at commits 44cd27a to 7fb8bff, whose downconverter code is the same but for the one-finger gate pad of sweep_if50, which was run again after it. Every downconverter passes but that of sweep_if200_high, whose planted fault leaves 30.05 dB, not below 30 (``miss:sweep:sweep_if200_high_fault``). Its PLL runs came after the rail-to-rail follower and the corner-margin loop, on a machine loaded with other runs. Their FAIL verdicts come from the reference spur row, which then still covered every plan while the spur passed, and from lock runs that passed the bench's old 10 minute limit (``miss:sweep:lock_timeouts``). The sweep was stopped before the PLL runs of three plans (``miss:sweep:pll_not_run``), so ``doc/sweep.rst`` holds nine of the twelve plans.
 

@@ -350,7 +350,8 @@ CHANNEL_UM         = 4.0
 FLOOR_GAP_UM       = 6.7
 
 # IF routes: IN on Metal5 over a Metal4 strip after a Metal3 dip, OUT on
-# Metal3 under a Metal4 cover, as half widths and steps
+# Metal3 under a Metal4 cover, as half widths and steps.  A strip end beside
+# a rail stub or under an RF rail keeps the wide-line space of M4.e.
 IN_HALF_UM         = 0.6
 IN_STRIP_UM        = 1.2
 OUT_HALF_UM        = 0.5
@@ -358,13 +359,14 @@ OUT_COVER_UM       = 1.1
 DIP_UM             = 4.2
 ESCAPE_UM          = 2.0
 CLEARANCE_UM       = 0.21
+WIDE_SPACE_UM      = 0.24
 TAP_REACH_UM       = 1.6
 TOOTH_PITCH_UM     = 3.0
 SPACING_UM         = 3.0
 OUT_SIDE_UM        = 2.0
 LEAD_MIN_UM        = 2.0
 OUT_REACH_MAX_UM   = 4.0
-TAP_STACK_UM       = 2.41
+TAP_STACK_UM       = 2.44
 EXTRA_MIN_UM       = 0.01
 
 # rppd return with its guard ring, past the body sideways
@@ -593,7 +595,7 @@ def cell_routes(half, boxes, mixer_width, mixer_height, rails, top):
         "rail_y":        {name: (y0 + y1) / 2.0 for name, (y0, y1) in rails.items()},
         "q_rails":       ("IFN", "IFP") if top.q_swap else ("IFP", "IFN"),
         "channel_y":     filter_top + CLEARANCE_UM + 1.0 + IN_STRIP_UM,
-        "gap_ceiling":   min(rails["RFP"][0], rails["RFN"][0]) - CLEARANCE_UM - IN_STRIP_UM,
+        "gap_ceiling":   min(rails["RFP"][0], rails["RFN"][0]) - WIDE_SPACE_UM - IN_STRIP_UM,
     }
 
     # The gap widens until every route's teeth fit.  The generator gives up

@@ -38,7 +38,9 @@ set search_side   600.0
 # leaves its filter pin through a Metal3 dip under a Metal4 cover, so that
 # one route can pass under another.  An OUT route runs on Metal3 under a
 # Metal4 cover.  Every route of a kind has the same length, layers and
-# shields.
+# shields.  A strip end beside a rail stub or under an RF rail keeps
+# wide_space, not clearance, because both lines are wider than 0.39 um and
+# run side by side over more than 1 um (M4.e).
 set in_half       0.6
 set in_strip      1.2
 set out_half      0.5
@@ -46,6 +48,7 @@ set out_cover     1.1
 set dip           4.2
 set escape        2.0
 set clearance     0.21
+set wide_space    0.24
 set tap_reach     1.6
 set pitch         3.0
 set spacing       3.0
@@ -365,7 +368,11 @@ if {$bottom_y - $in_strip < $ring_width / 2.0} {
 }
 
 # The highest a tooth may reach in the centre gap, under the RF rails
-set gap_ceiling   [expr {min([lindex $rail(RFP) 0], [lindex $rail(RFN) 0]) - $clearance - $in_strip}]
+set gap_ceiling   [expr {min([lindex $rail(RFP) 0], [lindex $rail(RFN) 0]) - $wide_space - $in_strip}]
+
+# A strip's end before a tap at the end of a vertical run: the IF rail's
+# half height, the wide space and the strip's half width
+set tap_stack     [expr {([lindex $rail(IFP) 1] - [lindex $rail(IFP) 0]) / 2.0 + $wide_space + $in_strip}]
 
 
 # ------------------------------------------------------------------------------
@@ -407,9 +414,9 @@ proc in_routes {gap} {
 # after them on that segment
 proc in_teeth {gap routes out_reach} {
     global half mixer_width mixer_bottom gap_ceiling in_strip out_cover spacing pitch feed plate_x
-    global escape out_side filter_y
+    global escape out_side filter_y tap_stack
     set outer [expr {$gap / 2.0 + $mixer_width}]
-    set tap_end [expr {$spacing + 2.41}]
+    set tap_end [expr {$spacing + $tap_stack}]
 
     # IN0 climbs the west side, clear of the OUT1 load beside the filter
     set limit [expr {-$half - 2.0 * $escape - 2.0 * $plate_x - $spacing - $in_strip}]
@@ -680,7 +687,7 @@ foreach {name rail_end rail_name} [list \
     set points [dict get $routes $name]
     draw_path m5 $in_half $points
     lassign [lrange $points end-3 end] ax ay tap_x tap_y
-    set tap_end [expr {abs($ay - $tap_y) > 1e-6 ? 2.41 : $stack_half + $clearance + $in_strip}]
+    set tap_end [expr {abs($ay - $tap_y) > 1e-6 ? $tap_stack : $stack_half + $wide_space + $in_strip}]
     draw_path m4 $in_strip [trim_path $points [expr {$stack_half + $clearance + $in_strip}] $tap_end]
     stack $tap_x $tap_y $stack_half 4 5
     lassign $rail($rail_name) y0 y1

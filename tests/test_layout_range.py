@@ -11,7 +11,7 @@ import pytest
 
 import conftest
 from conftest import ROOT, run_generator
-from lagoon import floorplan
+from lagoon import floorplan, spacing
 
 CELLS = ("ring_mixer", "polyphase_filter", "downconverter")
 
@@ -74,6 +74,12 @@ def test_block_outside_the_box_states_its_miss(corner_build):
     if outside:
         assert float(tool_miss[1]) == pytest.approx(float(generator_miss[1]), abs=0.01)
         assert float(tool_miss[2]) == pytest.approx(float(generator_miss[2]), abs=0.01)
+
+
+def test_corner_plan_keeps_the_wide_line_space(corner_build):
+    description, _, _, gds = corner_build
+    violations = spacing.check(gds)
+    assert not violations, f"{description['plan']['name']}: " + "; ".join(map(str, violations))
 
 
 def test_block_outside_the_box_is_a_listed_miss(corner_build):

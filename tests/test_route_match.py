@@ -74,7 +74,7 @@ def test_input_routes_drawn_alike(built):
 # Extracted capacitance of the IN and OUT nets
 # ==============================================================================
 @pytest.mark.xfail(reason="miss:layout:extracted_caps_alike: IN3's long straight run by the block ring carries "
-                          "2.5 to 4.8 % more than the mean, and the dummy-loaded OUT1 and OUT3 about 1.4 fF more "
+                          "2.6 to 4.8 % more than the mean, and the dummy-loaded OUT1 and OUT3 about 1.4 fF more "
                           "than IFP and IFN", strict=True)
 @pytest.mark.parametrize("pins", [drawn.INPUTS, drawn.OUTPUTS], ids=["inputs", "outputs"])
 def test_extracted_capacitance_alike(built, pins):

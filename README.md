@@ -23,7 +23,7 @@ The project needs the tools below on PATH, with the IHP SG13G2 kit under `$PDK_R
 | ngspice | Device characterisation and the tool's comparisons |
 | xschem | Schematic netlists |
 | magic | Layout generators |
-| klayout (Python module) | GDS fixes after Magic |
+| klayout (Python module) | GDS fixes after Magic, and the wide-line metal space check |
 | netgen | LVS, called by signoff |
 | python3 with numpy, scipy, sympy | The sizing tool (installed by `make install`) |
 
@@ -38,6 +38,7 @@ Each step reads the plan's sizes from `build/PLAN/sizes.*`, which `lagoon size` 
 | size | `lagoon size plans/PLAN.toml --out build/PLAN` | build/PLAN/sizes.json, sizes.tcl, sizes.spice |
 | netlist | xschem in batch mode with sizes.tcl sourced | build/PLAN/netlist/CELL.spice and build/PLAN/bench/BENCH.sp |
 | layout | Magic generator with sizes.tcl sourced, then the KLayout fix step | build/PLAN/gds/CELL.gds |
+| spacing | `python3 -m lagoon.spacing` on every layout of the plan | the violations, and exit 1 if there are any |
 | extract | `signoff extract` of charge_pump and loop_filter, parallel transistor units merged by `python3 -m lagoon.reduce` | build/PLAN/extracted/CELL.spice |
 | signoff | `signoff run` on signoff/downconverter.toml and signoff/pll.toml | build/signoff/NAME/report.json |
 | test | pytest | |
@@ -57,3 +58,5 @@ The four IF paths from the mixers to the filter inputs must be drawn alike, and 
 ## 4. Open items
 
 Every figure, cell and fault of the specification not yet met or built is a row of `signoff/pending`, which CI prints. No release is cut while it holds a row.
+
+The kit's DRC deck that signoff runs flags the wide-line space rules M1.e, M1.f, Mn.e and Mn.f (Metal2 to Metal5) only where one of the two lines is narrow, and it passes two wide lines that stand too close. Those rules stay open in `signoff/pending` as rows that start with 'tool:', and `make spacing` judges them on every layout of a plan with the kit's values. `.ci/run` runs it for both plans and fails on any violation. The test plans at the corners of the plan range are held to the same rules in `tests/test_layout_range.py`.
